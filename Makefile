@@ -1,0 +1,64 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+PYTHON ?= python3
+BUILD ?= build
+VENV ?= build/venv
+RUN := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+
+CELL := ctia_amp
+NETLIST := $(BUILD)/netlist/$(CELL).spice
+DEVICES := $(BUILD)/devices
+GDS := $(BUILD)/gds/$(CELL).gds
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+.PHONY: all views schematic layout check signoff test clean
+
+all: views
+
+views: schematic layout
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(RUN) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+schematic: $(NETLIST)
+
+# xschem needs HOME/.xschem, and undo kept in memory, when several runs start together
+$(NETLIST): xschem/$(CELL).sch
+	mkdir -p $(HOME)/.xschem $(dir $@)
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' \
+	    -o $(abspath $(dir $@)) $(CELL).sch
+	test -s $@
+
+layout: $(GDS)
+
+$(DEVICES)/.drawn: $(NETLIST) layout/devices.tcl
+	rm -rf $(DEVICES)
+	NETLIST=$(NETLIST) DEVICES=$(DEVICES) CELL=$(CELL) \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > $(BUILD)/devices.log 2>&1 \
+	    || { tail -5 $(BUILD)/devices.log; exit 1; }
+	touch $@
+
+$(GDS): $(DEVICES)/.drawn $(wildcard akin_sizer/layout/*.py) akin_sizer/netlist.py | $(STAMP)
+	$(RUN) -m akin_sizer.layout.amplifier --netlist $(NETLIST) --devices $(DEVICES) --output $@
+
+# the project's own checks, on the clean build
+check: views | $(STAMP)
+	$(RUN) -m akin_sizer.layout.ring $(GDS)
+
+signoff: views | $(STAMP)
+	signoff run signoff/pixel.toml
+
+test: views | $(STAMP)
+	$(RUN) -m pytest -q tests
+	$(MAKE) --no-print-directory check
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf $(BUILD)

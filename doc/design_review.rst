@@ -1,0 +1,179 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who read only the specification and the
+plan. Each finding below is a concrete failing case, the change made to the plan, and the test or
+run that covers it in this repository. A finding whose part is not built yet says so, and its part
+stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The nfet follower needs about 1.13 V at its gate for 1 uA into a column sink, while the
+       dark level on ``out`` is 0.55 V to 0.75 V, so about 0.5 V of each ramp never reaches
+       ``col``.
+     - breaks a requirement
+     - CH's bottom plate on ``vhb``, raised by about 1 V after sampling, and a PMOS row select
+       on the follower's drain side. A ``readout`` bench with an nfet column sink and the rows
+       ``col_low_v`` (at least 0.2 V) and ``col_span_v`` (at least 1.05 V).
+     - Not built yet. The pixel and its ``readout`` bench come with the pixel schematic.
+   * - R2
+     - With ``rselb`` off an ideal column sink pulls ``col`` below ground and draws about 1 uA
+       from ``vdd`` through the follower, and a shared bias supply adds 10 nA to 30 nA, so the
+       amplifier current is misread.
+     - blocks sign-off
+     - The amplifier's ``vdd`` has its own source, and that source's current is the figure. The
+       bias network, built of kit devices that track the corner, hangs on another source. No
+       column load is placed except in the ``readout`` bench.
+     - ``amp_openloop``, row ``core_current``, at tt, ss_hot and ff_cold on the extracted
+       netlist. The core reads 8.00 nA at every corner against the 8 nA design value. The
+       pixel's ``openloop`` bench is not built yet.
+   * - R3
+     - ngspice's default gmin of 1e-12 S across every BSIM4 junction drifts ``out`` by about
+       0.13 mV/us in 10 fF mode, so dark settling reads about 44 us against 20 us.
+     - blocks sign-off
+     - ``gmin=1e-15`` in the sign-off's ``[spice]`` options, with its reason. Dark settling is
+       measured against a line fitted to the last 20 us. MR and MG stay at minimum width.
+     - The option is set in ``signoff/pixel.toml`` and applies to every bench. The ``reset``
+       bench and its comparison of ``settle_us`` at both gmin values are not built yet.
+   * - R4
+     - The servo that holds ``out`` at 1.65 V still closes the loop at 1 Hz, so a gain read from
+       the AC source gives about 60 dB whatever the amplifier's real gain.
+     - blocks sign-off
+     - The gain is v(out)/v(in) at M1's gate.
+     - ``amp_openloop`` reads the core gain at the gate and repeats the reading with the servo
+       corner moved from 1 mHz to 1 uHz. Row ``core_servo_shift`` holds the change under 0.1 dB
+       (at most 2.3e-5 dB on the extracted netlist).
+   * - R5
+     - The ramp window ends at 1.5 V of travel, so ``swing_v`` can never exceed 1.5 V and the
+       capacity rows are out of reach by construction.
+     - blocks sign-off
+     - Ramps run to 2 V of travel or to saturation, and ``swing_v`` is taken over the whole ramp
+       with interpolated end points.
+     - Not built yet. The ``ramp`` bench and its unit test come with the pixel benches.
+   * - R6
+     - The inverting amplifier moves ``in`` down, so ``vdet_move_mv`` printed as a difference is
+       negative and fails a lone maximum on a healthy pixel.
+     - blocks sign-off
+     - ``vdet_move_mv`` is the span of ``in``, and currents are printed positive.
+     - Not built yet. Comes with the ``ramp`` bench.
+   * - R7
+     - In 10 fF mode CF2's top plate floats. After an overexposed frame MG drains it, and after
+       reset it leaks about 0.4 nA back into ``in``, about 0.58 V of dark drift.
+     - breaks a requirement
+     - MGN and MGP tie ``gain_node`` to ``out`` in 10 fF mode.
+     - Not built yet. Comes with the pixel and its ``reset`` bench.
+   * - R8
+     - A doubled mirror ratio gives about 19.3 nA from a 10 nA design, under the 20 nA limit,
+       and a sizer that rescales the reference by the ratio cancels the fault.
+     - breaks a requirement
+     - ``reference_na`` and ``mirror_ratio`` are separate intent values. The current is set by
+       the settling need, not by the fault. A fault that is not caught stays listed.
+     - Not built yet. The fault comes with the bias mirror and the sizer.
+   * - R9
+     - With long devices both cascodes at 0.5 um still give 72 dB to 74 dB, so the short-cascode
+       fault passes the 60 dB row.
+     - breaks a requirement
+     - Long cascodes, M1 at the shortest length that meets 66 dB at the worst corner, M4 sized
+       by matching. A fault that is not caught stays listed.
+     - Not built yet. The fault comes with the sized amplifier (see case S3 below).
+   * - R10
+     - In a 4x4 tile the pixels draw 0.16 uA of about 4.2 uA, so a doubled pixel term moves the
+       total by 3.8 % and passes 10 %, and with 4 rows and 4 columns a swap of M and N changes
+       nothing.
+     - breaks a requirement
+     - The pixel array, the column loads and the bias hang on separate sources, each held against
+       its own term.
+     - Not built yet. Comes with the power model and the tile.
+   * - R11
+     - ``make layout`` wrote the committed LEF, so the rebuilt check compared the file with
+       itself.
+     - blocks sign-off
+     - The build writes ``build/lef/pixel.lef``, and ``make views`` refreshes the committed copy.
+     - Not built yet. Comes with the pixel views.
+   * - R12
+     - The eta patch breaks the weak-inversion check in the fit, which runs first, so the
+       prediction check never runs. A fit through the same law would cancel the patch.
+     - blocks sign-off
+     - The fit has its own slope expression, and the fault's build is ``make sizes`` alone.
+     - Not built yet. Comes with the device tables and the prediction check.
+   * - R13
+     - ``make`` ran the sign-off, ``make test`` ran it again and CI a third time, and fault
+       builds that call ``make`` nest sign-offs.
+     - blocks sign-off
+     - ``make`` stops at the views, ``make signoff`` runs the sign-off once, ``make test`` runs
+       the unit tests and then ``make signoff`` once, and fault builds call narrow targets or
+       scripts.
+     - The Makefile, and the CI log, which shows one ``signoff run signoff/pixel.toml``. The
+       datasheet and its test without a report are not built yet.
+   * - R14
+     - A missing ``ff_cold`` table or a table without its temperature is accepted, so eta at
+       ss 85 C comes out 2.63 instead of 2.2.
+     - breaks a requirement
+     - Corners and temperatures come from the locked limits file, and a missing table,
+       temperature or length is an error.
+     - Not built yet. Comes with the device tables.
+   * - R15
+     - A ring check that merges tap and li1 passes a 1 um gap in the tap that li1 still bridges.
+     - degrades margin
+     - The check (``akin_sizer.layout.ring``) needs the tap under psdm alone to close around
+       every device, and li1 and met1 over that tap to close as well.
+     - ``tests/test_ring.py`` (intact ring, removed segment, tap-only gap bridged by li1, a gap of
+       one 5 nm grid step), ``make check`` on the clean ``ctia_amp`` layout, and the sign-off
+       fault ``guard_ring_gap``.
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan and the specification gave three more cases. None had been simulated
+when they were reported.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the row select on the drain side, an unselected follower MF still has its source on
+       ``col``. Its gate charge while ``sh`` is high depends on ``col``, and that charge stays on
+       ``hold`` once ``sh`` opens, so one pixel's reading depends on what the column did during
+       another row's read.
+     - breaks a requirement
+     - Every ``rselb`` must be high and ``col`` held at ground from before ``sh`` rises until
+       after ``sh`` has opened (see ``doc/pixel.rst``). The ``readout`` bench must run a second
+       pixel on the same column.
+     - ``studies/sample_col.sp`` (tt, 27 C, MF 2/1, 25 fF hold, 2.15 V sampled) reads 2.336 V on
+       ``hold`` after sampling with ``col`` at 0 V and 2.060 V with ``col`` at 1.8 V, both read
+       with ``col`` at 1.0 V. The case holds. The pixel is not built yet, and the case is on the
+       pending list under ``sizer:amplifier:benches``.
+   * - S2
+     - CI ran the project's own checks only as catchers of planted faults, so a broken ring on
+       the clean design could ship while its planted copy counted as caught.
+     - breaks a requirement
+     - ``make test`` runs every own check on the clean build (``make check``) and fails if it
+       fails. The sign-off's fault check counts a catch only when the clean copy passes the same
+       command.
+     - ``make check`` runs the ring check on the clean ``ctia_amp`` layout in every CI run. The
+       prediction, power and Verilog-A checks are not built yet, and their pending rows carry
+       the same rule.
+   * - S3
+     - The planted short-cascode fault is followed by the sizer's search, which lengthens M1 until
+       the gain target is met again, so the gain row can never catch it.
+     - breaks a requirement
+     - The fault is planted after sizing. It changes only the cascode lengths in the sizes output
+       and rebuilds the schematic and layout without a new search.
+     - Not built yet. The rule stands in the pending row ``faults:pixel:short_cascode``.

@@ -1,0 +1,80 @@
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from akin_sizer.layout import ring
+from akin_sizer.layout.layers import DRAWING
+from akin_sizer.netlist import read_subcircuit
+
+# label layer of each metal and the drawing layer it must sit on
+LABELLED = {(68, 5): (68, 20), (69, 5): (69, 20)}
+
+
+@pytest.fixture(scope="module")
+def views(repo, program, tmp_path_factory):
+    program("make")
+    program("xschem")
+    program("magic")
+    build = tmp_path_factory.mktemp("views")
+    run = subprocess.run(["make", "-C", str(repo), f"BUILD={build}", "views"],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return build
+
+
+@pytest.fixture(scope="module")
+def circuit(views):
+    return read_subcircuit(views / "netlist" / "ctia_amp.spice", "ctia_amp")
+
+
+@pytest.fixture(scope="module")
+def layout(views):
+    layout = db.Layout()
+    layout.read(str(views / "gds" / "ctia_amp.gds"))
+    return layout
+
+
+@pytest.fixture
+def top(layout):
+    return layout.top_cell()
+
+
+def flat(cell: db.Cell, layer: tuple[int, int]) -> db.Region:
+    index = cell.layout().find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def test_ring_closes(views):
+    results = ring.check(views / "gds" / "ctia_amp.gds")
+    assert all(passed for _, passed, _ in results), results
+
+
+def test_every_port_is_labelled_on_its_metal(circuit, top):
+    layout = top.layout()
+    labels = {}
+    for label_layer, drawing_layer in LABELLED.items():
+        index = layout.find_layer(*label_layer)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels[shape.text_string] = (shape.text_pos, drawing_layer)
+
+    assert [port for port in circuit.ports if port not in labels] == []
+    for port in circuit.ports:
+        position, drawing_layer = labels[port]
+        metal = flat(top, drawing_layer)
+        assert any(polygon.inside(position) for polygon in metal.each()), \
+            f"{port} label is not on {drawing_layer[0]}/{drawing_layer[1]}"
+
+
+def test_one_instance_per_device(circuit, top):
+    assert top.child_instances() == len(circuit.devices)
+
+
+def test_one_gate_per_device(circuit, top):
+    gates = (flat(top, DRAWING["poly"]) & flat(top, DRAWING["diff"])).merged()
+    assert gates.count() == len(circuit.devices)

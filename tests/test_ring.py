@@ -1,0 +1,113 @@
+import klayout.db as db
+import pytest
+
+from akin_sizer.layout import ring
+from akin_sizer.layout.layers import DRAWING
+from akin_sizer.layout.ring import RingError
+from akin_sizer.layout.shapes import Canvas
+
+INNER = db.DBox(0, 0, 4, 4)
+WIDTH = 0.42
+RING_LAYERS = ("tap", "psdm", "licon", "li1", "mcon", "met1")
+
+# cuts through the right side of the ring at mid height
+SEGMENT = db.DBox(3.8, 1.5, 4.7, 2.5)
+GAP = db.DBox(3.8, 1.75, 4.7, 2.25)
+GRID_STEP = db.DBox(3.8, 2.0, 4.7, 2.005)
+
+
+def gate(canvas: Canvas, x: float, y: float) -> None:
+    canvas.box("diff", x - 1, y - 0.5, x + 1, y + 0.5)
+    canvas.box("poly", x - 0.2, y - 1, x + 0.2, y + 1)
+
+
+def cut(layout: db.Layout, cell: db.Cell, layers, area: db.DBox) -> None:
+    hole = db.Region(area.to_itype(layout.dbu))
+    for name in layers:
+        shapes = cell.shapes(layout.layer(*DRAWING[name]))
+        kept = db.Region(shapes) - hole
+        shapes.clear()
+        shapes.insert(kept)
+
+
+@pytest.fixture
+def draw(tmp_path):
+    def write_case(cuts=(), gates=((2, 2),), with_ring=True):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell("ring_case")
+        canvas = Canvas(layout, cell)
+        if with_ring:
+            canvas.tap_ring(INNER, WIDTH)
+        for x, y in gates:
+            gate(canvas, x, y)
+        for layers, area in cuts:
+            cut(layout, cell, layers, area)
+        path = tmp_path / "ring_case.gds"
+        layout.write(str(path))
+        return path
+    return write_case
+
+
+def verdict(path) -> dict[str, bool]:
+    return {layer: passed for layer, passed, _ in ring.check(path)}
+
+
+def test_intact_ring_passes(draw):
+    path = draw()
+    assert verdict(path) == {"tap": True, "li1": True, "met1": True}
+    assert ring.main([str(path)]) == 0
+
+
+def test_missing_segment_fails(draw):
+    path = draw(cuts=[(RING_LAYERS, SEGMENT)])
+    assert verdict(path) == {"tap": False, "li1": False, "met1": False}
+    assert ring.main([str(path)]) == 1
+
+
+def test_tap_gap_bridged_by_metal(draw):
+    # li1 and met1 still run across the gap, so only the tap is open
+    path = draw(cuts=[(("tap",), GAP)])
+    assert verdict(path) == {"tap": False, "li1": True, "met1": True}
+
+
+def test_one_grid_step_gap_in_tap_fails(draw):
+    assert verdict(draw(cuts=[(("tap",), GRID_STEP)]))["tap"] is False
+
+
+def test_met1_gap_fails_met1(draw):
+    path = draw(cuts=[(("met1",), GAP)])
+    assert verdict(path) == {"tap": True, "li1": True, "met1": False}
+
+
+def test_gate_outside_ring_fails(draw):
+    path = draw(gates=((2, 2), (6.5, 2)))
+    assert verdict(path)["tap"] is False
+    assert ring.main([str(path)]) == 1
+
+
+BAD_LAYOUTS = {"missing": "is missing", "garbage": "cannot read", "no_tap": r"no p\+ tap"}
+
+
+@pytest.fixture(params=sorted(BAD_LAYOUTS))
+def bad_layout(request, tmp_path, draw):
+    if request.param == "missing":
+        path = tmp_path / "absent.gds"
+    elif request.param == "garbage":
+        path = tmp_path / "garbage.gds"
+        path.write_bytes(bytes(range(256)) * 16)
+    else:
+        path = draw(with_ring=False)
+    return path, BAD_LAYOUTS[request.param]
+
+
+def test_bad_layout_raises(bad_layout):
+    path, message = bad_layout
+    with pytest.raises(RingError, match=message):
+        ring.check(path)
+
+
+def test_bad_layout_exits_2(bad_layout, capsys):
+    path, _ = bad_layout
+    assert ring.main([str(path)]) == 2
+    assert capsys.readouterr().err.startswith("ring: ")
