@@ -53,7 +53,7 @@ check: views | $(STAMP)
 	$(RUN) -m akin_sizer.layout.ring $(GDS)
 
 signoff: views | $(STAMP)
-	signoff run signoff/pixel.toml
+	signoff run signoff/pixel.toml -v
 
 test: views | $(STAMP)
 	$(RUN) -m pytest -q tests

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who read only the specification and the
-plan. Each finding below is a concrete failing case, the change made to the plan, and the test or
-run that covers it in this repository. A finding whose part is not built yet says so, and its part
+The plan had one review before any design work, which read only the specification and the plan.
+Each finding below is a concrete failing case, the change made to the plan, and the test or run
+that covers it in this repository. A finding whose part is not built yet says so, and its part
 stands in ``signoff/pending``.
 
 Findings of the first review
@@ -35,7 +35,8 @@ Findings of the first review
      - The amplifier's ``vdd`` has its own source, and that source's current is the figure. The
        bias network, built of kit devices that track the corner, hangs on another source. No
        column load is placed except in the ``readout`` bench.
-     - ``amp_openloop``, row ``core_current``, at tt, ss_hot and ff_cold on the extracted
+     - The sign-off run of ``make test`` (``signoff run signoff/pixel.toml``), bench
+       ``amp_openloop``, row ``core_current``, at tt, ss_hot and ff_cold on the extracted
        netlist. The core reads 8.00 nA at every corner against the 8 nA design value. The
        pixel's ``openloop`` bench is not built yet.
    * - R3
@@ -44,16 +45,18 @@ Findings of the first review
      - blocks sign-off
      - ``gmin=1e-15`` in the sign-off's ``[spice]`` options, with its reason. Dark settling is
        measured against a line fitted to the last 20 us. MR and MG stay at minimum width.
-     - The option is set in ``signoff/pixel.toml`` and applies to every bench. The ``reset``
-       bench and its comparison of ``settle_us`` at both gmin values are not built yet.
+     - The option is set in ``signoff/pixel.toml`` and applies to every bench of the sign-off
+       run of ``make test``. The ``reset`` bench and its comparison of ``settle_us`` at both
+       gmin values are not built yet.
    * - R4
      - The servo that holds ``out`` at 1.65 V still closes the loop at 1 Hz, so a gain read from
        the AC source gives about 60 dB whatever the amplifier's real gain.
      - blocks sign-off
      - The gain is v(out)/v(in) at M1's gate.
-     - ``amp_openloop`` reads the core gain at the gate and repeats the reading with the servo
-       corner moved from 1 mHz to 1 uHz. Row ``core_servo_shift`` holds the change under 0.1 dB
-       (at most 2.3e-5 dB on the extracted netlist).
+     - The sign-off run of ``make test``, bench ``amp_openloop``, which reads the core gain at
+       the gate and repeats the reading with the servo corner moved from 1 mHz to 1 uHz. Row
+       ``core_servo_shift`` holds the change under 0.1 dB (at most 2.3e-5 dB on the extracted
+       netlist).
    * - R5
      - The ramp window ends at 1.5 V of travel, so ``swing_v`` can never exceed 1.5 V and the
        capacity rows are out of reach by construction.
@@ -114,8 +117,8 @@ Findings of the first review
      - ``make`` stops at the views, ``make signoff`` runs the sign-off once, ``make test`` runs
        the unit tests and then ``make signoff`` once, and fault builds call narrow targets or
        scripts.
-     - The Makefile, and the CI log, which shows one ``signoff run signoff/pixel.toml``. The
-       datasheet and its test without a report are not built yet.
+     - The Makefile, and the log of ``.ci/run``, which shows one ``signoff run
+       signoff/pixel.toml``. The datasheet and its test without a report are not built yet.
    * - R14
      - A missing ``ff_cold`` table or a table without its temperature is accepted, so eta at
        ss 85 C comes out 2.63 instead of 2.2.

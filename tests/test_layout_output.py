@@ -78,3 +78,10 @@ def test_one_instance_per_device(circuit, top):
 def test_one_gate_per_device(circuit, top):
     gates = (flat(top, DRAWING["poly"]) & flat(top, DRAWING["diff"])).merged()
     assert gates.count() == len(circuit.devices)
+
+
+def test_one_thick_oxide_marker_over_everything(top):
+    marker = flat(top, DRAWING["hvi"])
+    assert marker.count() == 1
+    for name in ("diff", "tap", "nwell"):
+        assert (flat(top, DRAWING[name]) - marker).is_empty(), f"{name} leaves the hvi marker"

@@ -32,7 +32,6 @@ class LayoutError(Exception):
 @dataclass
 class Placed:
     name: str
-    kind: str
     nodes: list[str]
     bbox: db.DBox
     diff: db.DBox
@@ -114,7 +113,8 @@ def build(netlist: Path, device_dir: Path, output: Path, kit: str) -> db.Layout:
             device.size("w")
             device.size("l")
     except NetlistError as error:
-        raise LayoutError(f"{netlist}: {error}") from None
+        text = str(error)
+        raise LayoutError(text if str(netlist) in text else f"{netlist}: {text}") from None
     nodes = {device.name.upper(): device.nodes for device in circuit.devices}
     check_topology(nodes)
 
@@ -141,7 +141,7 @@ def build(netlist: Path, device_dir: Path, output: Path, kit: str) -> db.Layout:
         shift = db.DTrans(db.DVector(dx, dy))
         top.insert(db.DCellInstArray(cells[name].cell_index(), shift))
         moved = {key: box.transformed(shift) for key, box in geometry.items()}
-        placed[name] = Placed(name, MODELS[circuit.device(name).model], nodes[name],
+        placed[name] = Placed(name, nodes[name],
                               moved["bbox"], moved["diff"], moved["source"], moved["drain"],
                               moved["gate_top"], moved["gate_bottom"])
 
@@ -207,7 +207,7 @@ def build(netlist: Path, device_dir: Path, output: Path, kit: str) -> db.Layout:
     out_pin = db.DBox(ring.right - RING_WIDTH, middle - WIRE / 2, ring.right, middle + WIRE / 2)
 
     # gates out through the ring on met2, nfets downwards and pfets upwards
-    pins = {m1.nodes[2]: None}
+    pins = {}
     for device, contact, edge, inward in ((m1, m1.gate_bottom, ring.bottom, 1),
                                           (m2, m2.gate_bottom, ring.bottom, 1),
                                           (m4, m4.gate_top, ring.top, -1),
@@ -219,7 +219,7 @@ def build(netlist: Path, device_dir: Path, output: Path, kit: str) -> db.Layout:
 
     # port labels
     vss, vdd = m1.nodes[2], m4.nodes[2]
-    labels = {name: ("met2", box) for name, box in pins.items() if box is not None}
+    labels = {name: ("met2", box) for name, box in pins.items()}
     labels[m2.nodes[0]] = ("met2", out_pin)
     labels[vdd] = ("met1", ntap.enlarged(-0.04, -0.04))
     labels[vss] = ("met1", db.DBox(ring.left + 0.04, ring.bottom + 0.04,
