@@ -111,3 +111,17 @@ def test_bad_layout_exits_2(bad_layout, capsys):
     path, _ = bad_layout
     assert ring.main([str(path)]) == 2
     assert capsys.readouterr().err.startswith("ring: ")
+
+
+def test_tap_gap_bridged_at_finer_grid(tmp_path):
+    # a 1.5 um tap gap at a 0.5 nm database unit, so the closing must be sized in um
+    layout = db.Layout()
+    layout.dbu = 0.0005
+    cell = layout.create_cell("ring_case")
+    canvas = Canvas(layout, cell)
+    canvas.tap_ring(INNER, WIDTH)
+    gate(canvas, 2, 2)
+    cut(layout, cell, ("tap",), db.DBox(3.8, 1.25, 4.7, 2.75))
+    path = tmp_path / "fine.gds"
+    layout.write(str(path))
+    assert verdict(path) == {"tap": False, "li1": True, "met1": True}

@@ -106,15 +106,17 @@ def build(netlist: Path, device_dir: Path, output: Path, kit: str) -> db.Layout:
         raise LayoutError(f"unknown kit {kit!r}; this layout is drawn for {', '.join(KITS)}")
     try:
         circuit = read_subcircuit(netlist, CELL)
-        for device in circuit.devices:
-            if device.model not in MODELS:
-                raise LayoutError(f"{netlist}: {device.name} uses {device.model}, "
-                                  f"which this layout does not draw")
+    except NetlistError as error:
+        raise LayoutError(str(error)) from None
+    for device in circuit.devices:
+        if device.model not in MODELS:
+            raise LayoutError(f"{netlist}: {device.name} uses {device.model}, "
+                              f"which this layout does not draw")
+        try:
             device.size("w")
             device.size("l")
-    except NetlistError as error:
-        text = str(error)
-        raise LayoutError(text if str(netlist) in text else f"{netlist}: {text}") from None
+        except NetlistError as error:
+            raise LayoutError(f"{netlist}: {error}") from None
     nodes = {device.name.upper(): device.nodes for device in circuit.devices}
     check_topology(nodes)
 

@@ -7,8 +7,8 @@ import klayout.db as db
 from .layers import DRAWING
 
 
-# half of the widest tap gap that the metal checks look across, nm
-BRIDGE = 1000
+# half of the widest tap gap that the metal checks look across, um
+BRIDGE = 1.0
 
 
 class RingError(Exception):
@@ -70,7 +70,8 @@ def check(path: Path | str, cell_name: str | None = None) -> list[tuple[str, boo
                 f"around {len(centres)} devices")]
     # the metals are judged over the tap with its gaps closed, so a cut in the tap alone
     # shows on the tap line only
-    footprint = tap.sized(BRIDGE).sized(-BRIDGE)
+    bridge = round(BRIDGE / layout.dbu)
+    footprint = tap.sized(bridge).sized(-bridge)
     for metal in ("li1", "met1"):
         over = region(cell, layout, metal) & footprint
         closed = closed_around(over, centres)
