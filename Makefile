@@ -8,6 +8,9 @@ VENV ?= build/venv
 RUN := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
+TABLES := $(BUILD)/tables
+WORKERS ?= $(shell nproc)
+
 CELL := ctia_amp
 NETLIST := $(BUILD)/netlist/$(CELL).spice
 DEVICES := $(BUILD)/devices
@@ -15,9 +18,10 @@ GDS := $(BUILD)/gds/$(CELL).gds
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all views schematic layout check signoff test clean
+.PHONY: all tables views schematic layout check signoff test refresh clean
+.DELETE_ON_ERROR:
 
-all: views
+all: tables views
 
 views: schematic layout
 
@@ -25,6 +29,17 @@ $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(RUN) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
+
+# device tables, rebuilt from the kit and held equal to the committed ones
+tables: $(TABLES)/eta.csv
+	$(RUN) -m akin_sizer.cli compare tables $(TABLES)
+
+$(TABLES)/.swept: signoff/pixel.limits.toml signoff/pixel.toml $(wildcard akin_sizer/*.py) | $(STAMP)
+	$(RUN) -m akin_sizer.cli sweep --output $(TABLES) --workers $(WORKERS) --runs $(BUILD)/runs/sweep
+	touch $@
+
+$(TABLES)/eta.csv: $(TABLES)/.swept
+	$(RUN) -m akin_sizer.cli fit --tables $(TABLES)
 
 schematic: $(NETLIST)
 
@@ -55,10 +70,14 @@ check: views | $(STAMP)
 signoff: views | $(STAMP)
 	signoff run signoff/pixel.toml -v
 
-test: views | $(STAMP)
-	$(RUN) -m pytest -q tests
+test: tables views | $(STAMP)
+	$(RUN) -m pytest -q -rx tests
 	$(MAKE) --no-print-directory check
 	$(MAKE) --no-print-directory signoff
+
+# the only target that writes committed files
+refresh: $(TABLES)/eta.csv
+	cp $(TABLES)/*.csv tables/
 
 clean:
 	rm -rf $(BUILD)

@@ -102,14 +102,19 @@ Findings of the first review
      - ``make layout`` wrote the committed LEF, so the rebuilt check compared the file with
        itself.
      - blocks sign-off
-     - The build writes ``build/lef/pixel.lef``, and ``make views`` refreshes the committed copy.
+     - The build writes ``build/lef/pixel.lef``, and ``make refresh``, which neither ``make``,
+       ``make test`` nor CI runs, refreshes the committed copy.
      - Not built yet. Comes with the pixel views.
    * - R12
      - The eta patch breaks the weak-inversion check in the fit, which runs first, so the
        prediction check never runs. A fit through the same law would cancel the patch.
      - blocks sign-off
      - The fit has its own slope expression, and the fault's build is ``make sizes`` alone.
-     - Not built yet. Comes with the device tables and the prediction check.
+     - The fit takes eta = 1 / (VT ln 10 S) from the least-squares slope S of log10 ID and uses
+       ``physics.py`` for VT alone (``akin_sizer/fit.py``). ``tests/test_fit.py``:
+       ``test_fit_recovers_known_eta``, ``test_slope_factor_from_slope_by_hand``,
+       ``test_check_inside_and_past_the_limit`` and ``test_fit_command_fails_on_a_miss``. The
+       prediction check and the ``eta_inverted`` fault are not built yet.
    * - R13
      - ``make`` ran the sign-off, ``make test`` ran it again and CI a third time, and fault
        builds that call ``make`` nest sign-offs.
@@ -125,7 +130,13 @@ Findings of the first review
      - breaks a requirement
      - Corners and temperatures come from the locked limits file, and a missing table,
        temperature or length is an error.
-     - Not built yet. Comes with the device tables.
+     - ``tests/test_fit.py``: ``test_missing_corner_table_fails``,
+       ``test_table_without_temperature_fails``, ``test_table_at_the_wrong_temperature_fails``,
+       ``test_missing_length_fails``, ``test_garbled_rows_fail``,
+       ``test_fit_command_names_a_missing_table``, ``test_check_uses_the_corner_temperature`` and
+       ``test_hand_eta_at_ss_hot_matches_fit`` (eta at ss 85 C from two table points with VT typed
+       by hand, within 2 % of the fit). ``tests/test_corners.py`` for the limits file, and
+       ``test_ngspice_failure_names_the_run`` in ``tests/test_sweep.py``.
    * - R15
      - A ring check that merges tap and li1 passes a 1 um gap in the tap that li1 still bridges.
      - degrades margin
@@ -180,3 +191,52 @@ when they were reported.
      - The fault is planted after sizing. It changes only the cascode lengths in the sizes output
        and rebuilds the schematic and layout without a new search.
      - Not built yet. The rule stands in the pending row ``faults:pixel:short_cascode``.
+
+Findings of the review of the sizer, writer, prediction and pixel work orders
+----------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The current rule used the output load alone, but during reset MR joins ``in`` to ``out``,
+       so the amplifier settles about 125 fF and the reset would take about 50 us.
+     - breaks a requirement
+     - The design intent carries the detector and feedback capacitances, and the settling model
+       uses them.
+     - Not built yet. Comes with the sizer.
+   * - R17
+     - A console script in the sign-off's fault copy loads the original checkout, so the eta fault
+       reads as missed.
+     - breaks a requirement
+     - Every entry point is ``python -m akin_sizer.cli`` from the project's root, and the
+       prediction check prints the path of the ``physics.py`` it loaded.
+     - The Makefile calls ``python -m akin_sizer.cli`` for the sweep and the fit. The prediction
+       check is not built yet.
+   * - R18
+     - With the eta patch the sizer reaches the same gm at less current, so a gm comparison on
+       an old netlist cancels.
+     - breaks a requirement
+     - The check renders its decks from the sizes it is given and compares M1's gm/ID.
+     - Not built yet. Comes with the prediction check.
+   * - R19
+     - The project's own runner kept ngspice's default gmin and ran without hsa, so its gain
+       differs from the sign-off's by several dB.
+     - breaks a requirement
+     - The runner writes the kit's hsa settings and reads the ``[spice]`` options of
+       ``signoff/pixel.toml``.
+     - ``akin_sizer/ngspice.py``, used by the sweep, and ``test_run_folder_has_the_kit_settings``
+       in ``tests/test_sweep.py``. The gain comparison comes with the prediction check.
+   * - R20
+     - A test comparing the generated schematic with the committed one ran after the build had
+       overwritten the committed file.
+     - blocks sign-off
+     - The writer writes into ``build/``, and only ``make refresh`` refreshes the committed copy.
+     - Not built yet. Comes with the schematic writer. ``make refresh`` exists and copies only
+       the device tables so far.

@@ -1,0 +1,87 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import fit, ngspice, sweep, tables
+from .corners import LIMITS, CornerError, read_corners
+
+
+def run_sweep(arguments: argparse.Namespace) -> int:
+    corners = read_corners(arguments.limits)
+    written = sweep.sweep(corners, arguments.output, arguments.width, arguments.workers,
+                          arguments.runs)
+    for path in written:
+        print(f"sweep: wrote {path}")
+    return 0
+
+
+def run_fit(arguments: argparse.Namespace) -> int:
+    corners = read_corners(arguments.limits)
+    loaded = tables.load_tables(arguments.tables, corners, tuple(sweep.DEVICES),
+                                arguments.limits)
+    fits = fit.fit(loaded)
+    output = arguments.output or arguments.tables / "eta.csv"
+    fit.write_eta(fits, output)
+    print(f"fit: wrote {output}")
+
+    lines = fit.check(loaded, fits)
+    for line in lines:
+        print(f"weak inversion: {line}")
+    misses = [line for line in lines if not line.passed]
+    if misses:
+        print(f"weak inversion: {len(misses)} of {len(lines)} lines miss "
+              f"{100 * fit.TOLERANCE:g} %")
+        return 1
+    print(f"weak inversion: all {len(lines)} lines within {100 * fit.TOLERANCE:g} %")
+    return 0
+
+
+def run_compare(arguments: argparse.Namespace) -> int:
+    problems = tables.compare(arguments.committed, arguments.built)
+    for problem in problems:
+        print(f"compare: {problem}")
+    if problems:
+        print(f"compare: {arguments.built} differs from {arguments.committed}")
+        return 1
+    print(f"compare: {arguments.built} matches {arguments.committed}")
+    return 0
+
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="akin-sizer")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("sweep", help="device tables from ngspice")
+    command.add_argument("--width", type=float, default=sweep.WIDTH_UM, help="um")
+    command.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--output", type=Path, default=tables.TABLES)
+    command.add_argument("--runs", type=Path, default=Path("build/runs/sweep"))
+    command.add_argument("--limits", type=Path, default=LIMITS)
+    command.set_defaults(run=run_sweep)
+
+    command = commands.add_parser("fit", help="eta per device, corner and length, then the "
+                                  "weak-inversion check")
+    command.add_argument("--tables", type=Path, default=tables.TABLES)
+    command.add_argument("--output", type=Path)
+    command.add_argument("--limits", type=Path, default=LIMITS)
+    command.set_defaults(run=run_fit)
+
+    command = commands.add_parser("compare", help="committed tables against rebuilt ones")
+    command.add_argument("committed", type=Path)
+    command.add_argument("built", type=Path)
+    command.set_defaults(run=run_compare)
+    return top
+
+
+def main(argv: list[str] | None = None) -> int:
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (CornerError, tables.TableError, ngspice.SpiceError) as error:
+        print(f"akin-sizer {arguments.command}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
