@@ -1,6 +1,6 @@
 hold-node shift from the column voltage while sampling (second review of the plan, case 1)
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .option gmin=1e-15
 .param col_sample=0
