@@ -78,7 +78,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (CornerError, tables.TableError, ngspice.SpiceError) as error:
+    except (CornerError, tables.TableError, ngspice.SpiceError, ValueError) as error:
         print(f"akin-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -122,9 +122,9 @@ def run(text: str, folder: Path) -> str:
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                 env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
     log_text = log_path.read_text(errors="replace")
-    failures = [line.strip() for line in log_text.splitlines() if FAILURE.search(line)]
+    failures = [line.strip().rstrip(":") for line in log_text.splitlines() if FAILURE.search(line)]
     if status != 0 or failures:
-        reason = failures[0] if failures else f"exit status {status}"
+        reason = "; ".join(failures[:3]) if failures else f"exit status {status}"
         raise SpiceError(f"ngspice failed in {folder}: {reason} (see {log_path})")
     return log_text
 

@@ -11,8 +11,8 @@ from .tables import COLUMNS, L_UM, LENGTHS, VDS_V, VGS_V, VSB_V, TableError, tab
 DEVICES = {"nfet_g5v0d10v5": 1, "pfet_g5v0d10v5": -1}
 WIDTH_UM = 2.0
 
-# gate drive simulated in 10 mV steps; the tables keep every step up to 1.5 V and 100 mV
-# steps above, because weak inversion ends below 1.2 V for both devices at every corner
+# The gate is swept in 10 mV steps, and the tables keep every step up to 1.5 V and 100 mV steps
+# above, because BSIM's threshold stays under 1.3 V at every length, corner and body bias swept.
 VGS_STEP = 0.01
 VGS_MAX = 3.3
 VGS_FINE = 1.5

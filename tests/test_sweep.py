@@ -71,6 +71,12 @@ def test_ngspice_failure_names_the_run(typical, tmp_path):
         ngspice.run(text, tmp_path)
 
 
+def test_width_outside_the_model_bins_fails(typical, tmp_path):
+    job = sweep.Job("nfet_g5v0d10v5", typical, 1.0, 0.3)
+    with pytest.raises(ngspice.SpiceError, match="could not find a valid modelname"):
+        sweep.run_job(job, tmp_path, ngspice.spice_options())
+
+
 def test_failed_analysis_is_not_a_pass(tmp_path):
     text = "no vector\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
     with pytest.raises(ngspice.SpiceError, match="ngspice failed"):
