@@ -30,15 +30,19 @@ def _number(path: Path, name: str, entry: dict, key: str) -> float:
     return float(value)
 
 
-def read_corners(path: Path | str = LIMITS) -> list[Corner]:
-    path = Path(path)
+def load_toml(path: Path, failure: type[Exception], kind: str) -> dict:
     try:
         with path.open("rb") as stream:
-            limits = tomllib.load(stream)
+            return tomllib.load(stream)
     except OSError as error:
-        raise CornerError(f"cannot read limits file {path}: {error.strerror}") from None
+        raise failure(f"cannot read {kind} {path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: {error}") from None
+        raise failure(f"{path}: {error}") from None
+
+
+def read_corners(path: Path | str = LIMITS) -> list[Corner]:
+    path = Path(path)
+    limits = load_toml(path, CornerError, "limits file")
 
     entries = limits.get("corner")
     if not isinstance(entries, list) or not entries:

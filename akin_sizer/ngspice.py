@@ -3,13 +3,12 @@ import queue
 import re
 import shutil
 import subprocess
-import tomllib
 from collections.abc import Callable, Iterable, Iterator
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 from typing import TypeVar
 
-from .corners import Corner
+from .corners import Corner, load_toml
 
 CONFIG = Path("signoff/pixel.toml")
 SEED = 1
@@ -47,13 +46,7 @@ def kit_root() -> Path:
 def spice_options(config: Path | str = CONFIG) -> str:
     """The [spice] options of the sign-off configuration, which every own run shares."""
     config = Path(config)
-    try:
-        with config.open("rb") as stream:
-            settings = tomllib.load(stream)
-    except OSError as error:
-        raise SpiceError(f"cannot read {config}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpiceError(f"{config}: {error}") from None
+    settings = load_toml(config, SpiceError, "configuration")
     options = settings.get("spice", {}).get("options", "")
     if not isinstance(options, str):
         raise SpiceError(f"{config}: [spice] options is not a string")
