@@ -34,11 +34,14 @@ $(STAMP): pyproject.toml
 tables: $(TABLES)/eta.csv
 	$(RUN) -m akin_sizer.cli compare tables $(TABLES)
 
-$(TABLES)/.swept: signoff/pixel.limits.toml signoff/pixel.toml $(wildcard akin_sizer/*.py) | $(STAMP)
+SWEEP_CODE := $(addprefix akin_sizer/,sweep.py ngspice.py corners.py tables.py cli.py)
+FIT_CODE := $(addprefix akin_sizer/,fit.py physics.py corners.py tables.py cli.py)
+
+$(TABLES)/.swept: signoff/pixel.limits.toml signoff/pixel.toml $(SWEEP_CODE) | $(STAMP)
 	$(RUN) -m akin_sizer.cli sweep --output $(TABLES) --workers $(WORKERS) --runs $(BUILD)/runs/sweep
 	touch $@
 
-$(TABLES)/eta.csv: $(TABLES)/.swept
+$(TABLES)/eta.csv: $(TABLES)/.swept $(FIT_CODE)
 	$(RUN) -m akin_sizer.cli fit --tables $(TABLES)
 
 schematic: $(NETLIST)

@@ -35,20 +35,20 @@ def with_current(current: str):
     return rows
 
 
-@pytest.fixture
-def reference(tmp_path):
-    folder = tmp_path / "reference"
+def two_tables(folder):
     write(folder)
     write(folder, "pfet_g5v0d10v5_tt.csv")
     return folder
+
+
+@pytest.fixture
+def reference(tmp_path):
+    return two_tables(tmp_path / "reference")
 
 
 @pytest.fixture
 def built(tmp_path):
-    folder = tmp_path / "built"
-    write(folder)
-    write(folder, "pfet_g5v0d10v5_tt.csv")
-    return folder
+    return two_tables(tmp_path / "built")
 
 
 def test_tolerance_is_ten_ppm():
