@@ -18,10 +18,10 @@ GDS := $(BUILD)/gds/$(CELL).gds
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all tables views schematic layout check signoff test refresh clean
+.PHONY: all tables sizes views schematic layout check signoff test refresh clean
 .DELETE_ON_ERROR:
 
-all: tables views
+all: tables sizes views
 
 views: schematic layout
 
@@ -43,6 +43,16 @@ $(TABLES)/.swept: signoff/pixel.limits.toml signoff/pixel.toml $(SWEEP_CODE) | $
 
 $(TABLES)/eta.csv: $(TABLES)/.swept $(FIT_CODE)
 	$(RUN) -m akin_sizer.cli fit --tables $(TABLES)
+
+# sizes from the design intent and the committed tables
+SIZES := $(BUILD)/sizes/pixel.json
+SIZER_CODE := $(addprefix akin_sizer/,sizer.py physics.py corners.py tables.py ngspice.py cli.py)
+
+sizes: $(SIZES)
+
+$(SIZES): design/pixel.toml signoff/pixel.limits.toml $(wildcard tables/*.csv) $(SIZER_CODE) \
+          | $(STAMP)
+	$(RUN) -m akin_sizer.cli size design/pixel.toml --output $@
 
 schematic: $(NETLIST)
 
@@ -73,7 +83,7 @@ check: views | $(STAMP)
 signoff: views | $(STAMP)
 	signoff run signoff/pixel.toml -v
 
-test: tables views | $(STAMP)
+test: tables sizes views | $(STAMP)
 	$(RUN) -m pytest -q -rx tests
 	$(MAKE) --no-print-directory check
 	$(MAKE) --no-print-directory signoff

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import fit, ngspice, sweep, tables
+from . import fit, ngspice, sizer, sweep, tables
 from .corners import LIMITS, CornerError, read_corners
 
 
@@ -48,6 +48,34 @@ def run_compare(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def run_size(arguments: argparse.Namespace) -> int:
+    command = " ".join(["python -m akin_sizer.cli size", str(arguments.intent)]
+                       + ([f"--output {arguments.output}"] if arguments.output != sizer.OUTPUT
+                          else []))
+    result = sizer.run(arguments.intent, arguments.output, arguments.tables, arguments.limits,
+                       command)
+    for length, miss in result.misses:
+        print(f"size: shorter M1 rejected: {miss}")
+    print(f"size: current {result.current_a * 1e9:.3f} nA, {result.intent.mirror_ratio} x "
+          f"{result.intent.reference_na:g} nA / {result.choice.diode.units}; the reset needs "
+          f"{result.need_a * 1e9:.3f} nA at {result.need_corner}")
+    print(f"size: {'device':6} {'model':16} {'W um':>7} {'L um':>6} {'units':>5}")
+    for device in result.choice.amplifier + result.choice.bias:
+        print(f"size: {device.name:6} {device.model:16} {device.w_um:7g} {device.l_um:6g} "
+              f"{device.units:5d}")
+    print(f"size: {'corner':8} {'gm1 nS':>7} {'gain dB':>7} {'I nA':>6} {'reset V':>7} "
+          f"{'top V':>6} {'settle us':>9}")
+    for name, figures in result.predictions.items():
+        print(f"size: {name:8} {figures['gm1_s'] * 1e9:7.2f} {figures['gain_db']:7.2f} "
+              f"{figures['current_na']:6.3f} {figures['reset_v']:7.3f} "
+              f"{figures['out_max_v']:6.3f} {figures['settle_us']:9.2f}")
+    print(f"size: detector-bias sigma {result.sigma_mv['m1_m4']:.2f} mV (M1 "
+          f"{result.sigma_mv['m1']:.2f}, M4 {result.sigma_mv['m4']:.2f}; reference diode "
+          f"{result.sigma_mv['bias']:.2f})")
+    print(f"size: wrote {arguments.output}")
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="akin-sizer")
     commands = top.add_subparsers(dest="command", required=True)
@@ -71,6 +99,13 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("committed", type=Path)
     command.add_argument("built", type=Path)
     command.set_defaults(run=run_compare)
+
+    command = commands.add_parser("size", help="sizes, bias and predictions from the intent")
+    command.add_argument("intent", type=Path, nargs="?", default=sizer.INTENT)
+    command.add_argument("--output", type=Path, default=sizer.OUTPUT)
+    command.add_argument("--tables", type=Path, default=tables.TABLES)
+    command.add_argument("--limits", type=Path, default=LIMITS)
+    command.set_defaults(run=run_size)
     return top
 
 
@@ -78,7 +113,8 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (CornerError, tables.TableError, ngspice.SpiceError, ValueError) as error:
+    except (CornerError, tables.TableError, ngspice.SpiceError, sizer.SizerError,
+            ValueError) as error:
         print(f"akin-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
 

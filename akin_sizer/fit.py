@@ -3,7 +3,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import physics
-from .tables import GM_ID, ID_A, ID_W, LENGTHS, VDS_V, VGS_V, VTH_V, Table, TableError
+from .tables import (ETA_COLUMNS, GM_ID, ID_A, ID_W, LENGTHS, VDS_V, VGS_V, VTH_V, Table,
+                     TableError)
 
 FIT_VDS = 1.65
 FIT_VSB = 0.0
@@ -143,10 +144,6 @@ def check(tables: dict[tuple[str, str], Table], fits: list[Fit], tolerance: floa
     return lines
 
 
-ETA_COLUMNS = ("device", "corner", "temp_c", "l_um", "eta", "vgs_low_v", "vgs_high_v",
-               "id_w_low_a_um", "id_w_high_a_um", "points")
-
-
 def write_eta(fits: list[Fit], path: Path) -> None:
     lines = [
         "# generator: python -m akin_sizer.cli fit",
@@ -160,23 +157,3 @@ def write_eta(fits: list[Fit], path: Path) -> None:
                                f"{fit.floor:.4g}", f"{fit.bound:.4g}", str(fit.points)]))
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
-
-
-def read_eta(path: Path | str) -> dict[tuple[str, str, float], float]:
-    path = Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    except OSError as error:
-        raise TableError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or tuple(lines[0].split(",")) != ETA_COLUMNS:
-        raise TableError(f"{path}: columns are not {','.join(ETA_COLUMNS)}")
-    slopes = {}
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split(",")
-        if len(words) != len(ETA_COLUMNS):
-            raise TableError(f"{path}: row {number} has {len(words)} values")
-        try:
-            slopes[(words[0], words[1], float(words[3]))] = float(words[4])
-        except ValueError:
-            raise TableError(f"{path}: row {number} is not numeric: {line!r}") from None
-    return slopes

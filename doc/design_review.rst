@@ -136,7 +136,11 @@ Findings of the first review
        ``test_fit_command_names_a_missing_table``, ``test_check_uses_the_corner_temperature`` and
        ``test_hand_eta_at_ss_hot_matches_fit`` (eta at ss 85 C from two table points with VT typed
        by hand, within 2 % of the fit). ``tests/test_corners.py`` for the limits file, and
-       ``test_ngspice_failure_names_the_run`` in ``tests/test_sweep.py``.
+       ``test_ngspice_failure_names_the_run`` in ``tests/test_sweep.py``. The sizer reads the
+       same tables and ``eta.csv`` through ``akin_sizer/tables.py`` and the corners from the
+       limits file: ``tests/test_sizer.py``, ``test_missing_table_fails``,
+       ``test_garbled_table_fails``, ``test_eta_without_a_length_fails`` and
+       ``test_eta_at_another_temperature_fails``.
    * - R15
      - A ring check that merges tap and li1 passes a 1 um gap in the tap that li1 still bridges.
      - degrades margin
@@ -210,15 +214,22 @@ Findings of the review of the sizer, writer, prediction and pixel work orders
      - breaks a requirement
      - The design intent carries the detector and feedback capacitances, and the settling model
        uses them.
-     - Not built yet. Comes with the sizer.
+     - ``design/pixel.toml`` holds 100 fF of detector, 10 fF of feedback and 20 fF of load, and
+       the sizer adds M1's gate (130 fF and about 6 fF). ``test_settling_model_against_the_study_deck``
+       in ``tests/test_sizer.py`` holds the model within 30 % of the study's 9 us at 5 nA
+       (10.5 us). The project's own study deck, ``studies/reset_settle.sp``, settles the same
+       circuit in 4.05 us, so the model errs long by about 2.5 times; this is the listed miss
+       ``test_settling_model_against_the_project_study``. The ``reset`` bench is not built yet.
    * - R17
      - A console script in the sign-off's fault copy loads the original checkout, so the eta fault
        reads as missed.
      - breaks a requirement
      - Every entry point is ``python -m akin_sizer.cli`` from the project's root, and the
        prediction check prints the path of the ``physics.py`` it loaded.
-     - The Makefile calls ``python -m akin_sizer.cli`` for the sweep and the fit. The prediction
-       check is not built yet.
+     - The Makefile calls ``build/venv/bin/python -m akin_sizer.cli`` for the sweep, the fit and
+       the sizer (``make sizes``). ``tests/test_entry_points.py`` finds no call of the console
+       script in the Makefile, ``signoff/pixel.toml``, ``.ci/run`` or ``tests/faults``. The
+       prediction check and the planted faults that use it are not built yet.
    * - R18
      - With the eta patch the sizer reaches the same gm at less current, so a gm comparison on
        an old netlist cancels.
@@ -231,8 +242,12 @@ Findings of the review of the sizer, writer, prediction and pixel work orders
      - breaks a requirement
      - The runner writes the kit's hsa settings and reads the ``[spice]`` options of
        ``signoff/pixel.toml``.
-     - ``akin_sizer/ngspice.py``, used by the sweep, and ``test_run_folder_has_the_kit_settings``
-       in ``tests/test_sweep.py``. The gain comparison comes with the prediction check.
+     - ``akin_sizer/ngspice.py``, used by the sweep and by ``akin_sizer/prediction.py``, and
+       ``test_run_folder_has_the_kit_settings`` in ``tests/test_sweep.py``.
+       ``test_second_simulation_at_tt`` in ``tests/test_sizer.py`` runs the sized amplifier and
+       its bias network at tt through the same runner, finds ``gmin=1e-15`` in the deck and hsa
+       in the run folder, and holds the gain within 3 dB and M1's gm within 20 % of the sizer's
+       prediction. The check at every corner comes with the prediction check.
    * - R20
      - A test comparing the generated schematic with the committed one ran after the build had
        overwritten the committed file.

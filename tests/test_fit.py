@@ -8,7 +8,8 @@ import pytest
 from akin_sizer import fit, physics, sweep
 from akin_sizer.cli import main
 from akin_sizer.corners import read_corners
-from akin_sizer.tables import GM_ID, VGS_V, Table, TableError, load_tables, read_table
+from akin_sizer.tables import (GM_ID, VGS_V, Table, TableError, load_tables, read_eta,
+                               read_table)
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 NFET = "nfet_g5v0d10v5"
@@ -73,7 +74,7 @@ def test_hand_eta_at_ss_hot_matches_fit(repo):
 
     # kT/q at 85 C, typed by hand
     eta = (0.65 - 0.55) / (0.030863 * math.log(currents[0.65] / currents[0.55]))
-    fitted = fit.read_eta(repo / "tables" / "eta.csv")[(NFET, "ss_hot", 1.0)]
+    fitted = read_eta(repo / "tables" / "eta.csv")[(NFET, "ss_hot", 1.0)].eta
     assert fitted == pytest.approx(eta, rel=0.02)
 
 
@@ -200,10 +201,10 @@ def test_eta_file_round_trip_and_garbled(tmp_path):
     table = synthetic(1.8)
     path = tmp_path / "eta.csv"
     fit.write_eta([fit.fit_curve(table, NFET, 1.0)], path)
-    assert fit.read_eta(path)[(NFET, "ss_hot", 1.0)] == pytest.approx(1.8, rel=1e-5)
+    assert read_eta(path)[(NFET, "ss_hot", 1.0)].eta == pytest.approx(1.8, rel=1e-5)
     edit(path, lambda lines: lines[:-1] + [lines[-1].replace("1.8", "one point eight")])
     with pytest.raises(TableError, match="not numeric"):
-        fit.read_eta(path)
+        read_eta(path)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: one eta per length does not hold the "
