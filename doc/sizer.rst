@@ -28,8 +28,8 @@ are errors that name the file and the key.
      - Value
      - Meaning
    * - ``current_na``
-     - 8.5
-     - most current the amplifier may draw (the stretch row)
+     - 20
+     - most current the amplifier may draw (the specification's limit)
    * - ``reference_na``
      - 100
      - bias reference, the master current of the bias DAC
