@@ -82,24 +82,14 @@ def eta_from_slope(slope: float, vt: float) -> float:
     return 1 / (vt * math.log(10) * slope)
 
 
-def density_at(curve: list[tuple[float, ...]], vgs: float) -> float:
-    """ID/W at a gate drive, interpolated in log ID between table points."""
-    for low, high in zip(curve, curve[1:]):
-        if low[VGS_V] <= vgs <= high[VGS_V]:
-            share = (vgs - low[VGS_V]) / (high[VGS_V] - low[VGS_V])
-            low_log, high_log = math.log10(low[ID_W]), math.log10(high[ID_W])
-            return 10 ** (low_log + share * (high_log - low_log))
-    raise ValueError(f"VGS {vgs:g} V is outside the table")
-
-
 def band(table: Table, device: str, length: float, vds: float) -> tuple[float, float, list]:
     """The weak-inversion rows of one curve at VSB = 0, with the band's floor and bound."""
     limits = BANDS[device]
     curve = table.curve(length, vds, FIT_VSB)
     threshold = curve[0][VTH_V]
     try:
-        bound = density_at(curve, threshold - limits.margin_v)
-    except ValueError:
+        bound = table.at_vgs(length, threshold - limits.margin_v, vds, FIT_VSB).id_w
+    except TableError:
         raise TableError(f"{table.path}: L = {length:g} um, VDS = {vds:g} V has no rows at "
                          f"{limits.margin_v:g} V under its threshold {threshold:g} V") from None
     floor = bound / 10 ** limits.decades

@@ -41,6 +41,7 @@ class Curve:
     """
 
     def __init__(self, rows: list[tuple[float, ...]], width_um: float):
+        self.rows = rows
         self.vgs = [row[VGS_V] for row in rows]
         self.log_density = [math.log(row[ID_W]) if row[ID_W] > 0 else -math.inf for row in rows]
         self.log_gds_id = [math.log(row[GDS_S] / row[ID_A]) if row[GDS_S] > 0 and row[ID_A] > 0
@@ -101,36 +102,35 @@ class Table:
 
     def curve(self, length: float, vds: float, vsb: float) -> list[tuple[float, ...]]:
         """Rows at one length and bias, in rising VGS."""
-        key = ("rows", length, vds, vsb)
-        if key not in self._memo:
-            rows = [row for row in self.rows
-                    if math.isclose(row[L_UM], length) and math.isclose(row[VDS_V], vds)
-                    and math.isclose(row[VSB_V], vsb, abs_tol=1e-12)]
-            if not rows:
-                raise TableError(f"{self.path}: no rows at L = {length:g} um, VDS = {vds:g} V, "
-                                 f"VSB = {vsb:g} V")
-            self._memo[key] = sorted(rows, key=lambda row: row[VGS_V])
-        return self._memo[key]
+        curves = self._grid(length)[0]
+        for (drain, body), curve in curves.items():
+            if math.isclose(drain, vds) and math.isclose(body, vsb, abs_tol=1e-12):
+                return curve.rows
+        raise TableError(f"{self.path}: no rows at L = {length:g} um, VDS = {vds:g} V, "
+                         f"VSB = {vsb:g} V")
 
     def _grid(self, length: float) -> tuple[dict, list[float], list[float]]:
-        if length not in self._curves:
-            rows = [row for row in self.rows if math.isclose(row[L_UM], length)]
-            if not rows:
-                raise TableError(f"{self.path}: no rows at L = {length:g} um")
-            groups: dict[tuple[float, float], list] = {}
-            for row in rows:
-                groups.setdefault((row[VDS_V], row[VSB_V]), []).append(row)
-            curves = {key: Curve(sorted(group, key=lambda row: row[VGS_V]), self.width_um)
-                      for key, group in groups.items()}
-            for (drain, body), curve in curves.items():
-                rising = all(high > low for low, high in zip(curve.log_density,
-                                                             curve.log_density[1:]))
-                if not rising or -math.inf in curve.log_gds_id:
-                    raise TableError(f"{self.path}: at L = {length:g} um, VDS = {drain:g} V, "
-                                     f"VSB = {body:g} V the current does not rise with VGS "
-                                     f"or gds is not positive")
-            self._curves[length] = (curves, sorted({key[0] for key in curves}),
-                                    sorted({key[1] for key in curves}))
+        """The curves at one length by (VDS, VSB), with the VDS and VSB values swept."""
+        for known, grid in self._curves.items():
+            if math.isclose(known, length):
+                return grid
+        rows = [row for row in self.rows if math.isclose(row[L_UM], length)]
+        if not rows:
+            raise TableError(f"{self.path}: no rows at L = {length:g} um")
+        groups: dict[tuple[float, float], list] = {}
+        for row in rows:
+            groups.setdefault((row[VDS_V], row[VSB_V]), []).append(row)
+        curves = {key: Curve(sorted(group, key=lambda row: row[VGS_V]), self.width_um)
+                  for key, group in groups.items()}
+        for (drain, body), curve in curves.items():
+            rising = all(high > low for low, high in zip(curve.log_density,
+                                                         curve.log_density[1:]))
+            if not rising or -math.inf in curve.log_gds_id:
+                raise TableError(f"{self.path}: at L = {length:g} um, VDS = {drain:g} V, "
+                                 f"VSB = {body:g} V the current does not rise with VGS or gds "
+                                 f"is not positive")
+        self._curves[length] = (curves, sorted({key[0] for key in curves}),
+                                sorted({key[1] for key in curves}))
         return self._curves[length]
 
     def _interpolate(self, length: float, vds: float, vsb: float, read, what) -> Point:
