@@ -9,7 +9,7 @@ from pathlib import Path
 from . import physics
 from .corners import Corner, load_toml, read_corners
 from .ngspice import kit_root
-from .tables import GM_ID, ID_W, LENGTHS, Point, Slope, Table, load_tables, read_eta, table_path
+from .tables import LENGTHS, Point, Slope, Table, load_tables, read_eta, table_path
 
 NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
@@ -406,16 +406,7 @@ def cascode_density(table: Table, slope: Slope, length: float) -> float:
     """Highest ID/W at which gm/ID keeps CASCODE_INVERSION of 1/(eta VT) (VDS 1.65 V, VSB 0)."""
     floor = CASCODE_INVERSION * physics.gm_over_id(slope.eta,
                                                    physics.thermal_voltage(table.temp_c))
-    curve = table.curve(length, 1.65, 0.0)
-    for low, high in zip(curve, curve[1:]):
-        if low[GM_ID] >= floor > high[GM_ID]:
-            last = (low, high)
-    if "last" not in locals():
-        raise SizerError(f"{table.path}: gm/ID at L = {length:g} um never falls through "
-                         f"{floor:.3g} 1/V")
-    low, high = last
-    share = (low[GM_ID] - floor) / (low[GM_ID] - high[GM_ID])
-    return math.exp(math.log(low[ID_W]) + share * (math.log(high[ID_W]) - math.log(low[ID_W])))
+    return table.density_at_gm_id(length, floor, 1.65)
 
 
 # sizing

@@ -156,6 +156,20 @@ class Table:
         return self._interpolate(length, vds, vsb, lambda curve: curve.at_log_density(target),
                                  lambda: f"ID/W = {id_w:.3g} A/um")
 
+    def density_at_gm_id(self, length: float, gm_id: float, vds: float,
+                         vsb: float = 0.0) -> float:
+        """The highest ID/W (A/um) at which gm/ID still reaches gm_id."""
+        curve = self._grid(length)[0].get((vds, vsb))
+        if curve is None:
+            raise TableError(f"{self.path}: no rows at L = {length:g} um, VDS = {vds:g} V, "
+                             f"VSB = {vsb:g} V")
+        for low, high in reversed(list(zip(curve.points, curve.points[1:]))):
+            if low[2] >= gm_id > high[2]:
+                share = (low[2] - gm_id) / (low[2] - high[2])
+                return math.exp(low[1] + share * (high[1] - low[1]))
+        raise TableError(f"{self.path}: gm/ID at L = {length:g} um never falls through "
+                         f"{gm_id:.3g} 1/V")
+
     def diode(self, length: float, id_w: float) -> Point:
         """A diode-connected device at id_w (A/um): VDS = VGS, VSB = 0."""
         key = ("diode", length, id_w)

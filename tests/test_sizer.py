@@ -341,3 +341,13 @@ def test_interpolation_outside_the_sweep_fails(inputs):
         table.at_density(2.0, 1e-9, 0.05, 0.0)
     with pytest.raises(TableError, match="outside the sweep"):
         table.at_density(2.0, 1.0, 1.65, 0.0)
+
+
+def test_density_at_a_gm_id_reads_back(inputs):
+    tables, _, _ = inputs
+    table = tables[(sizer.PFET, "ss_hot")]
+    density = table.density_at_gm_id(8.0, 14.0, 1.65)
+    assert table.at_density(8.0, density, 1.65).gm_id == pytest.approx(14.0, rel=1e-3)
+    assert table.at_density(8.0, density * 1.5, 1.65).gm_id < 14.0
+    with pytest.raises(TableError, match="never falls through 1e\\+03"):
+        table.density_at_gm_id(8.0, 1000.0, 1.65)
