@@ -18,12 +18,12 @@ GDS := $(BUILD)/gds/$(CELL).gds
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all tables sizes views schematic layout check signoff test refresh clean
+.PHONY: all tables sizes views schematic benches layout check signoff test refresh clean
 .DELETE_ON_ERROR:
 
 all: tables sizes views
 
-views: schematic layout
+views: schematic benches layout
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -46,7 +46,8 @@ $(TABLES)/eta.csv: $(TABLES)/.swept $(FIT_CODE)
 
 # sizes from the design intent and the committed tables
 SIZES := $(BUILD)/sizes/pixel.json
-SIZER_CODE := $(addprefix akin_sizer/,sizer.py physics.py corners.py tables.py ngspice.py cli.py)
+SIZER_CODE := $(addprefix akin_sizer/,sizer.py sizes.py physics.py corners.py tables.py ngspice.py \
+                cli.py)
 
 sizes: $(SIZES)
 
@@ -54,27 +55,45 @@ $(SIZES): design/pixel.toml signoff/pixel.limits.toml $(wildcard tables/*.csv) $
           | $(STAMP)
 	$(RUN) -m akin_sizer.cli size design/pixel.toml --output $@
 
+# schematic and netlist from the sizes; the committed xschem/ copy is refreshed only by hand
+SCHEMATICS := $(BUILD)/xschem
+SCHEMATIC := $(SCHEMATICS)/$(CELL).sch
+
 schematic: $(NETLIST)
 
+$(SCHEMATIC): $(SIZES) $(addprefix akin_sizer/,schematic.py sizes.py cli.py) | $(STAMP)
+	$(RUN) -m akin_sizer.cli schematic $(SIZES) --output $(SCHEMATICS)
+
 # xschem needs HOME/.xschem, and undo kept in memory, when several runs start together
-$(NETLIST): xschem/$(CELL).sch
+$(NETLIST): $(SCHEMATIC)
 	mkdir -p $(HOME)/.xschem $(dir $@)
-	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	cd $(SCHEMATICS) && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' \
 	    -o $(abspath $(dir $@)) $(CELL).sch
 	test -s $@
 
+# testbenches from the templates, with the sizer's bias network
+BENCHES := $(BUILD)/benches
+
+benches: $(BENCHES)/.rendered
+
+$(BENCHES)/.rendered: $(SIZES) $(wildcard templates/*.sp.j2) signoff/pixel.toml \
+                      $(addprefix akin_sizer/,benches.py netlist.py sizes.py ngspice.py cli.py) \
+                      | $(STAMP)
+	$(RUN) -m akin_sizer.cli benches $(SIZES) --output $(BENCHES)
+	touch $@
+
 layout: $(GDS)
 
-$(DEVICES)/.drawn: $(NETLIST) layout/devices.tcl
+$(DEVICES)/.drawn: $(SIZES) layout/devices.tcl
 	rm -rf $(DEVICES)
-	NETLIST=$(NETLIST) DEVICES=$(DEVICES) CELL=$(CELL) \
+	SIZES=$(SIZES) DEVICES=$(DEVICES) \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > $(BUILD)/devices.log 2>&1 \
 	    || { tail -5 $(BUILD)/devices.log; exit 1; }
 	touch $@
 
-$(GDS): $(DEVICES)/.drawn $(wildcard akin_sizer/layout/*.py) akin_sizer/netlist.py | $(STAMP)
-	$(RUN) -m akin_sizer.layout.amplifier --netlist $(NETLIST) --devices $(DEVICES) --output $@
+$(GDS): $(DEVICES)/.drawn $(wildcard akin_sizer/layout/*.py) akin_sizer/sizes.py | $(STAMP)
+	$(RUN) -m akin_sizer.layout.amplifier --sizes $(SIZES) --devices $(DEVICES) --output $@
 
 # the project's own checks, on the clean build
 check: views | $(STAMP)
@@ -89,8 +108,9 @@ test: tables sizes views | $(STAMP)
 	$(MAKE) --no-print-directory signoff
 
 # the only target that writes committed files
-refresh: $(TABLES)/eta.csv
+refresh: $(TABLES)/eta.csv $(SCHEMATIC)
 	cp $(TABLES)/*.csv tables/
+	cp $(SCHEMATICS)/$(CELL).sch $(SCHEMATICS)/$(CELL).sym xschem/
 
 clean:
 	rm -rf $(BUILD)

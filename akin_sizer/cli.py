@@ -3,8 +3,9 @@ import os
 import sys
 from pathlib import Path
 
-from . import fit, ngspice, sizer, sweep, tables
+from . import benches, fit, ngspice, schematic, sizer, sweep, tables
 from .corners import LIMITS, CornerError, read_corners
+from .sizes import SIZES, SizesError, read_sizes
 
 
 def run_sweep(arguments: argparse.Namespace) -> int:
@@ -76,6 +77,21 @@ def run_size(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def run_schematic(arguments: argparse.Namespace) -> int:
+    command = f"python -m akin_sizer.cli schematic {arguments.sizes}"
+    for path in schematic.write(read_sizes(arguments.sizes), arguments.output, command):
+        print(f"schematic: wrote {path}")
+    return 0
+
+
+def run_benches(arguments: argparse.Namespace) -> int:
+    options = ngspice.spice_options(arguments.config)
+    for path in benches.render(read_sizes(arguments.sizes), arguments.templates,
+                               arguments.output, options):
+        print(f"benches: wrote {path}")
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="akin-sizer")
     commands = top.add_subparsers(dest="command", required=True)
@@ -106,6 +122,20 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--tables", type=Path, default=tables.TABLES)
     command.add_argument("--limits", type=Path, default=LIMITS)
     command.set_defaults(run=run_size)
+
+    command = commands.add_parser("schematic", help="the amplifier's xschem schematic and "
+                                  "symbol from the sizes")
+    command.add_argument("sizes", type=Path, nargs="?", default=SIZES)
+    command.add_argument("--output", type=Path, default=Path("build/xschem"))
+    command.set_defaults(run=run_schematic)
+
+    command = commands.add_parser("benches", help="testbenches from the Jinja2 templates and "
+                                  "the sizes")
+    command.add_argument("sizes", type=Path, nargs="?", default=SIZES)
+    command.add_argument("--templates", type=Path, default=Path("templates"))
+    command.add_argument("--output", type=Path, default=Path("build/benches"))
+    command.add_argument("--config", type=Path, default=ngspice.CONFIG)
+    command.set_defaults(run=run_benches)
     return top
 
 
@@ -113,8 +143,8 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (CornerError, tables.TableError, ngspice.SpiceError, sizer.SizerError,
-            ValueError) as error:
+    except (CornerError, tables.TableError, ngspice.SpiceError, sizer.SizerError, SizesError,
+            schematic.SchematicError, benches.BenchError, ValueError) as error:
         print(f"akin-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -2,6 +2,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .sizes import Device as Sized
+
 # a quoted parameter expression may hold spaces
 TOKEN = re.compile(r"\S+?='[^']*'|\S+")
 
@@ -96,3 +98,22 @@ def read_subcircuit(path: Path | str, name: str) -> Subcircuit:
     if not found.devices:
         raise NetlistError(f"{path}: subcircuit {name} has no devices")
     return found
+
+
+def instances(device: Sized) -> list[str]:
+    """One kit instance for each unit of a sized device; units are never folded into m=."""
+    lines = []
+    for unit in range(device.units):
+        suffix = f"_{unit + 1}" if device.units > 1 else ""
+        lines.append(f"X{device.name}{suffix} {' '.join(device.nodes)} "
+                     f"sky130_fd_pr__{device.model} L={device.l_um:g} W={device.w_um:g} "
+                     f"nf={device.fingers}")
+    return lines
+
+
+def subcircuit(name: str, ports: list[str] | tuple[str, ...], devices) -> str:
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for device in devices:
+        lines += instances(device)
+    lines.append(".ends")
+    return "\n".join(lines)

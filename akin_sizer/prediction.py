@@ -4,8 +4,10 @@ from pathlib import Path
 
 from . import ngspice
 from .corners import Corner
+from .netlist import subcircuit
+from .sizes import BIAS_PORTS, PORTS as AMPLIFIER_PORTS, SizesError, device_entry
 
-PORTS = {"ctia_amp": "vdd vss in out vbp vbpc vbnc", "ctia_bias": "vdd vss vbp vbpc vbnc"}
+PORTS = {"ctia_amp": [port for port, _ in AMPLIFIER_PORTS], "ctia_bias": list(BIAS_PORTS)}
 OUT_V = 1.65
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -14,33 +16,20 @@ class PredictionError(Exception):
     pass
 
 
-def _instances(device: dict) -> list[str]:
-    for key in ("name", "model", "w_um", "l_um", "units", "fingers", "drain", "gate", "source",
-                "body"):
-        if key not in device:
-            raise PredictionError(f"device {device.get('name', '?')} has no {key}")
-    lines = []
-    for unit in range(device["units"]):
-        suffix = f"_{unit + 1}" if device["units"] > 1 else ""
-        lines.append(f"X{device['name']}{suffix} {device['drain']} {device['gate']} "
-                     f"{device['source']} {device['body']} sky130_fd_pr__{device['model']} "
-                     f"L={device['l_um']:g} W={device['w_um']:g} nf={device['fingers']}")
-    return lines
-
-
 def netlist(sizes: dict) -> str:
     """The amplifier and its bias network as subcircuits, each unit its own instance."""
     try:
         groups = {"ctia_amp": sizes["amplifier"], "ctia_bias": sizes["bias"]["devices"]}
     except (KeyError, TypeError):
         raise PredictionError("the sizes hold no amplifier or bias devices") from None
-    lines = []
-    for name, devices in groups.items():
-        lines.append(f".subckt {name} {PORTS[name]}")
-        for device in devices:
-            lines += _instances(device)
-        lines.append(".ends")
-    return "\n".join(lines)
+    texts = []
+    for name, entries in groups.items():
+        try:
+            devices = [device_entry(name, entry) for entry in entries]
+        except SizesError as error:
+            raise PredictionError(str(error)) from None
+        texts.append(subcircuit(name, PORTS[name], devices))
+    return "\n".join(texts)
 
 
 def openloop_body(sizes: dict) -> str:

@@ -9,13 +9,12 @@ from pathlib import Path
 from . import physics
 from .corners import Corner, load_toml, read_corners
 from .ngspice import kit_root
+from .sizes import MODELS, NFET, PFET, SIZES, Device
 from .tables import LENGTHS, Point, Slope, Table, load_tables, read_eta, table_path
 
-NFET = "nfet_g5v0d10v5"
-PFET = "pfet_g5v0d10v5"
-DEVICES = (NFET, PFET)
+DEVICES = MODELS
 INTENT = Path("design/pixel.toml")
-OUTPUT = Path("build/sizes/pixel.json")
+OUTPUT = SIZES
 
 # Every finger stays inside the model bin that holds the tables' 2 um width, so that the tables
 # describe it; a wider device is split into fingers.
@@ -141,25 +140,6 @@ def mismatch_coefficients(root: Path | None = None) -> dict[str, float]:
 
 
 # devices and sizes
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    w_um: float
-    l_um: float
-    units: int
-    drain: str
-    gate: str
-    source: str
-    body: str
-    fingers: int = 1
-
-    @property
-    def width_um(self) -> float:
-        """Width of all units together."""
-        return self.w_um * self.units
-
 
 def on_grid(width: float) -> float:
     """The width rounded up to the grid, in whole fingers of the tables' model bin."""
@@ -691,11 +671,13 @@ def _named(path: Path) -> str:
         return str(path)
 
 
-def write_sizes(result: Result, path: Path, inputs: list[Path], command: str) -> None:
+def write_sizes(result: Result, path: Path, intent_path: Path, inputs: list[Path],
+                command: str) -> None:
     intent = result.intent
     data = {
         "generator": command,
         "inputs": {_named(source): digest(source) for source in inputs},
+        "intent_file": _named(intent_path),
         "intent": asdict(intent),
         "current": {
             "amplifier_na": result.current_a * 1e9,
@@ -727,5 +709,5 @@ def run(intent_path: Path, output: Path, tables_folder: Path, limits: Path,
     inputs += [table_path(tables_folder, device, corner.name)
                for device in DEVICES for corner in corners]
     inputs.append(kit_root() / "libs.tech" / "combined" / "continuous" / "models_global.spice")
-    write_sizes(result, output, inputs, command)
+    write_sizes(result, output, intent_path, inputs, command)
     return result

@@ -1,89 +1,75 @@
+package require json
+
 proc fail {message} {
     puts stderr "devices.tcl: $message"
     exit 1
 }
 
 # inputs from the environment
-foreach name {NETLIST DEVICES CELL} {
+foreach name {SIZES DEVICES} {
     if {![info exists ::env($name)]} {
         fail "$name is not set"
     }
 }
-set netlist $::env(NETLIST)
+set sizes $::env(SIZES)
 set outdir $::env(DEVICES)
-set cell $::env(CELL)
-if {![file readable $netlist]} {
-    fail "cannot read netlist $netlist"
+if {![file readable $sizes]} {
+    fail "cannot read sizes $sizes"
 }
-
-# join continuation lines
-set handle [open $netlist r]
-set lines {}
-foreach line [split [read $handle] "\n"] {
-    set line [string trim $line]
-    if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-        lset lines end "[lindex $lines end] [string range $line 1 end]"
-    } else {
-        lappend lines $line
-    }
-}
+set handle [open $sizes r]
+set text [read $handle]
 close $handle
-
-# devices of the subcircuit
-set devices {}
-set inside 0
-foreach line $lines {
-    set words [split [regsub -all {\s+} $line " "] " "]
-    set head [string tolower [lindex $words 0]]
-    if {$head eq ".subckt" && [lindex $words 1] eq $cell} {
-        set inside 1
-        continue
-    }
-    if {$head eq ".ends"} {
-        set inside 0
-        continue
-    }
-    if {!$inside || [string index $head 0] ne "x"} {
-        continue
-    }
-    set model [lindex $words 5]
-    if {![regexp {^sky130_fd_pr__([np]fet_g5v0d10v5)$} $model -> kind]} {
-        fail "$netlist: [lindex $words 0] uses $model, which has no generator here"
-    }
-    set params [dict create]
-    foreach word [lrange $words 6 end] {
-        if {[regexp {^([A-Za-z]+)=(.+)$} $word -> key value]} {
-            dict set params [string tolower $key] $value
-        }
-    }
-    foreach key {w l} {
-        if {![dict exists $params $key]} {
-            fail "$netlist: [lindex $words 0] has no [string toupper $key]"
-        }
-        if {![string is double -strict [dict get $params $key]]} {
-            fail "$netlist: [lindex $words 0] has [string toupper $key]=[dict get $params $key], not a number"
-        }
-    }
-    set fingers 1
-    if {[dict exists $params nf]} {
-        set fingers [dict get $params nf]
-    }
-    lappend devices [list [string range [lindex $words 0] 1 end] $kind \
-        [dict get $params w] [dict get $params l] $fingers]
+if {[catch {::json::json2dict $text} data]} {
+    fail "$sizes: not JSON ($data)"
 }
-if {[llength $devices] == 0} {
-    fail "$netlist: no devices in subcircuit $cell"
+if {![dict exists $data amplifier] || [llength [dict get $data amplifier]] == 0} {
+    fail "$sizes: no amplifier devices"
+}
+
+# every device of the amplifier, its units side by side in one diffusion
+set devices {}
+foreach entry [dict get $data amplifier] {
+    if {![dict exists $entry name]} {
+        fail "$sizes: an amplifier device has no name"
+    }
+    set name [dict get $entry name]
+    foreach key {model w_um l_um units fingers} {
+        if {![dict exists $entry $key]} {
+            fail "$sizes: $name has no $key"
+        }
+    }
+    foreach key {w_um l_um} {
+        set value [dict get $entry $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "$sizes: $name has $key $value, not a number above zero"
+        }
+    }
+    foreach key {units fingers} {
+        set value [dict get $entry $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            fail "$sizes: $name has $key $value, not a whole number above zero"
+        }
+    }
+    set model [dict get $entry model]
+    if {$model ni {nfet_g5v0d10v5 pfet_g5v0d10v5}} {
+        fail "$sizes: $name uses $model, which has no generator here"
+    }
+    set fingers [dict get $entry fingers]
+    # the generator's w is one finger's width, the sizes give the whole device's
+    set finger [format %.3f [expr {[dict get $entry w_um] / $fingers}]]
+    lappend devices [list $name $model $finger [dict get $entry l_um] \
+        [expr {$fingers * [dict get $entry units]}]]
 }
 
 file mkdir $outdir
 foreach device $devices {
-    lassign $device name kind width length fingers
-    load ${cell}_$name -silent
+    lassign $device name model width length count
+    load ctia_amp_$name -silent
     box 0 0 0 0
     # the amplifier's own ring taps the substrate, and one nwell is drawn around both pfets
-    magic::gencell sky130::sky130_fd_pr__$kind ${name}_device \
-        w $width l $length nf $fingers m 1 guard 0
+    magic::gencell sky130::sky130_fd_pr__$model ${name}_device \
+        w $width l $length nf $count m 1 guard 0
     gds write [file join $outdir $name.gds]
-    puts "devices.tcl: $name $kind W=$width L=$length nf=$fingers"
+    puts "devices.tcl: $name $model W=$width L=$length nf=$count"
 }
 quit -noprompt

@@ -12,4 +12,7 @@ def test_builds_call_the_package_from_the_root(repo):
             if line.lstrip().startswith("#"):
                 continue
             assert not CONSOLE_SCRIPT.search(line), f"{path} line {number}: {line.strip()}"
-    assert "$(RUN) -m akin_sizer.cli size" in (repo / "Makefile").read_text()
+    makefile = (repo / "Makefile").read_text()
+    for step in ("size", "schematic", "benches"):
+        assert f"$(RUN) -m akin_sizer.cli {step} " in makefile
+    assert "$(RUN) -m akin_sizer.layout.amplifier " in makefile

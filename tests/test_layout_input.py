@@ -1,26 +1,44 @@
+import json
+
 import pytest
 
 from akin_sizer.layout import amplifier
 from akin_sizer.layout.amplifier import LayoutError, build
 
 
-@pytest.mark.parametrize("netlist, kit, message", [
-    ("absent.spice", "sky130A", r"cannot read netlist"),
-    ("amp_no_w.spice", "sky130A", r"M2 has no W"),
-    ("amp_w_text.spice", "sky130A", r"M2 has W=abc, not a number"),
-    ("amp_ok.spice", "sky130A", r"M4\.gds is missing"),
-    ("amp_ok.spice", "nokit", r"unknown kit 'nokit'"),
-    ("amp_stack_crossed.spice", "sky130A", r"M1 and M2 in the cascode stack"),
+def sizes_with(repo, tmp_path, change=None):
+    data = json.loads((repo / "build" / "sizes" / "pixel.json").read_text())
+    if change:
+        devices = {device["name"]: device for device in data["amplifier"]}
+        for name, values in change.items():
+            devices[name].update(values)
+    path = tmp_path / "pixel.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("change, kit, message", [
+    ({"M2": {"w_um": "abc"}}, "sky130A", r"M2: w_um is 'abc', not a number"),
+    (None, "sky130A", r"M1\.gds is missing"),
+    (None, "nokit", r"unknown kit 'nokit'"),
+    ({"M2": {"source": "n9"}}, "sky130A", r"M1 and M2 in the cascode stack"),
+    ({"M3": {"model": "nfet_g5v0d10v5"}}, "sky130A", r"draws M3 as pfet_g5v0d10v5"),
+    ({"M2": {"w_um": 0.8}}, "sky130A", r"M2: fingers of 0\.8 um leave no room"),
 ])
-def test_bad_input_is_named(cases, tmp_path, netlist, kit, message):
+def test_bad_input_is_named(repo, tmp_path, change, kit, message):
     output = tmp_path / "gds" / "ctia_amp.gds"
     with pytest.raises(LayoutError, match=message):
-        build(cases / netlist, tmp_path / "devices", output, kit)
+        build(sizes_with(repo, tmp_path, change), tmp_path / "devices", output, kit)
     assert not output.exists()
 
 
-def test_main_reports_unknown_kit(cases, tmp_path, capsys):
-    code = amplifier.main(["--netlist", str(cases / "amp_ok.spice"),
+def test_missing_sizes(tmp_path):
+    with pytest.raises(LayoutError, match="cannot read sizes"):
+        build(tmp_path / "absent.json", tmp_path / "devices", tmp_path / "out.gds", "sky130A")
+
+
+def test_main_reports_unknown_kit(repo, tmp_path, capsys):
+    code = amplifier.main(["--sizes", str(sizes_with(repo, tmp_path)),
                            "--devices", str(tmp_path / "devices"),
                            "--output", str(tmp_path / "ctia_amp.gds"),
                            "--kit", "nokit"])

@@ -5,7 +5,7 @@ import pytest
 
 from akin_sizer.layout import ring
 from akin_sizer.layout.layers import DRAWING
-from akin_sizer.netlist import read_subcircuit
+from akin_sizer.sizes import PORTS, read_sizes
 
 # label layer of each metal and the drawing layer it must sit on
 LABELLED = {(68, 5): (68, 20), (69, 5): (69, 20)}
@@ -24,8 +24,8 @@ def views(repo, program, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def circuit(views):
-    return read_subcircuit(views / "netlist" / "ctia_amp.spice", "ctia_amp")
+def sizes(views):
+    return read_sizes(views / "sizes" / "pixel.json")
 
 
 @pytest.fixture(scope="module")
@@ -52,7 +52,7 @@ def test_ring_closes(views):
     assert all(passed for _, passed, _ in results), results
 
 
-def test_every_port_is_labelled_on_its_metal(circuit, top):
+def test_every_port_is_labelled_on_its_metal(top):
     layout = top.layout()
     labels = {}
     for label_layer, drawing_layer in LABELLED.items():
@@ -63,21 +63,22 @@ def test_every_port_is_labelled_on_its_metal(circuit, top):
             if shape.is_text():
                 labels[shape.text_string] = (shape.text_pos, drawing_layer)
 
-    assert [port for port in circuit.ports if port not in labels] == []
-    for port in circuit.ports:
+    ports = [port for port, _ in PORTS]
+    assert [port for port in ports if port not in labels] == []
+    for port in ports:
         position, drawing_layer = labels[port]
         metal = flat(top, drawing_layer)
         assert any(polygon.inside(position) for polygon in metal.each()), \
             f"{port} label is not on {drawing_layer[0]}/{drawing_layer[1]}"
 
 
-def test_one_instance_per_device(circuit, top):
-    assert top.child_instances() == len(circuit.devices)
+def test_one_instance_per_device(sizes, top):
+    assert top.child_instances() == len(sizes.amplifier)
 
 
-def test_one_gate_per_device(circuit, top):
+def test_one_gate_per_finger(sizes, top):
     gates = (flat(top, DRAWING["poly"]) & flat(top, DRAWING["diff"])).merged()
-    assert gates.count() == len(circuit.devices)
+    assert gates.count() == sum(device.units * device.fingers for device in sizes.amplifier)
 
 
 def test_one_thick_oxide_marker_over_everything(top):

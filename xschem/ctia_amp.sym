@@ -14,9 +14,9 @@ L 4 0 -80 0 -30 {}
 L 4 0 30 0 80 {}
 L 4 -80 0 -60 0 {}
 L 4 60 0 80 0 {}
+L 4 -30 -80 -30 -45 {}
 L 4 -80 -40 -60 -40 {}
 L 4 -80 40 -60 40 {}
-L 4 -30 -80 -30 -45 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
 B 5 -82.5 -2.5 -77.5 2.5 {name=in dir=in}

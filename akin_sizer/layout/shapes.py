@@ -57,12 +57,18 @@ class Canvas:
             raise ValueError(f"no room for a {name} cut in {area}")
         span = (count - 1) * pitch
         centre = area.center()
+        # the first cut is snapped and the rest follow at the exact pitch, so that rounding
+        # never brings two cuts closer than the rule
+        if horizontal:
+            first, across = snap(centre.x - span / 2), snap(centre.y)
+        else:
+            first, across = snap(centre.y - span / 2), snap(centre.x)
         for index in range(count):
-            offset = -span / 2 + index * pitch
+            along = round(first + index * pitch, 6)
             if horizontal:
-                self.square(name, snap(centre.x + offset), snap(centre.y), size)
+                self.square(name, along, across, size)
             else:
-                self.square(name, snap(centre.x), snap(centre.y + offset), size)
+                self.square(name, across, along, size)
         return count
 
     def via_stack(self, x: float, y: float) -> None:

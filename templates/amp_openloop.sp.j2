@@ -1,6 +1,7 @@
 ctia_amp open-loop gain and supply current at 1.65 V output
 
-.param iref=8n servo_hz=1m
+.options {{ options }}
+.param servo_hz=1m
 .param rservo=1e9 cservo={1/(6.283185*rservo*servo_hz)}
 
 Vdd vdd 0 {vdd}
@@ -8,13 +9,10 @@ Vss vss 0 0
 Xdut vdd vss in out vbp vbpc vbnc ctia_amp
 
 * bias network on its own supply, so the amplifier's source carries its current alone
+{{ bias }}
 Vbias vddb 0 {vdd}
-XPA vbp vbp vddb vddb sky130_fd_pr__pfet_g5v0d10v5 L=4 W=1 nf=1 m=1
-XPB vbpc vbpc vbp vddb sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 m=1
-Iref vbpc 0 {iref}
-XPM vbnc vbp vddb vddb sky130_fd_pr__pfet_g5v0d10v5 L=4 W=1 nf=1 m=1
-XNB vbnc vbnc nb0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 m=1
-XNA nb0 nb0 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 m=1
+Xbias vddb 0 vbp vbpc vbnc ctia_bias
+Iref vbp 0 {{ reference_na }}n
 
 * servo holds out at 1.65 V, with its corner far below the 1 Hz read point
 Eservo servo 0 out target 1000

@@ -1,0 +1,138 @@
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+NFET = "nfet_g5v0d10v5"
+PFET = "pfet_g5v0d10v5"
+MODELS = (NFET, PFET)
+SIZES = Path("build/sizes/pixel.json")
+
+# the amplifier core's ports in subcircuit order, with their xschem directions
+PORTS = (("vdd", "inout"), ("vss", "inout"), ("in", "in"), ("out", "out"), ("vbp", "in"),
+         ("vbpc", "in"), ("vbnc", "in"))
+BIAS_PORTS = ("vdd", "vss", "vbp", "vbpc", "vbnc")
+AMPLIFIER = ("M1", "M2", "M3", "M4")
+BIAS = ("PA", "PM", "NB", "NM", "PB")
+
+
+class SizesError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w_um: float
+    l_um: float
+    units: int
+    drain: str
+    gate: str
+    source: str
+    body: str
+    fingers: int = 1
+
+    @property
+    def width_um(self) -> float:
+        """Width of all units together."""
+        return self.w_um * self.units
+
+    @property
+    def finger_um(self) -> float:
+        return self.w_um / self.fingers
+
+    @property
+    def nodes(self) -> tuple[str, str, str, str]:
+        return (self.drain, self.gate, self.source, self.body)
+
+
+@dataclass(frozen=True)
+class Sizes:
+    path: Path
+    amplifier: tuple[Device, ...]
+    bias: tuple[Device, ...]
+    reference_na: float
+    intent_file: str
+    intent_sha256: str
+
+    def device(self, name: str) -> Device:
+        for device in self.amplifier + self.bias:
+            if device.name == name:
+                return device
+        raise SizesError(f"{self.path}: no device {name}")
+
+
+def _number(where: str, key: str, value, integer: bool = False) -> float:
+    kinds = (int,) if integer else (int, float)
+    if isinstance(value, bool) or not isinstance(value, kinds) or not math.isfinite(value) \
+            or value <= 0:
+        kind = "a whole number" if integer else "a number"
+        raise SizesError(f"{where}: {key} is {value!r}, not {kind} above zero")
+    return value
+
+
+def device_entry(where: str, entry) -> Device:
+    if not isinstance(entry, dict):
+        raise SizesError(f"{where}: a device entry is {type(entry).__name__}, not a table")
+    name = entry.get("name")
+    if not isinstance(name, str) or not name:
+        raise SizesError(f"{where}: a device has no name")
+    where = f"{where}: {name}"
+    missing = [key for key in ("model", "w_um", "l_um", "units", "fingers", "drain", "gate",
+                               "source", "body") if key not in entry]
+    if missing:
+        raise SizesError(f"{where} has no {', '.join(missing)}")
+    if entry["model"] not in MODELS:
+        raise SizesError(f"{where} uses {entry['model']!r}, not one of {', '.join(MODELS)}")
+    for key in ("drain", "gate", "source", "body"):
+        if not isinstance(entry[key], str) or not entry[key]:
+            raise SizesError(f"{where}: {key} is {entry[key]!r}, not a node name")
+    return Device(name, entry["model"], _number(where, "w_um", entry["w_um"]),
+                  _number(where, "l_um", entry["l_um"]),
+                  _number(where, "units", entry["units"], integer=True),
+                  entry["drain"], entry["gate"], entry["source"], entry["body"],
+                  _number(where, "fingers", entry["fingers"], integer=True))
+
+
+def _group(where: str, entries, names: tuple[str, ...]) -> tuple[Device, ...]:
+    if not isinstance(entries, list):
+        raise SizesError(f"{where} is not a list of devices")
+    devices = tuple(device_entry(where, entry) for entry in entries)
+    found = [device.name for device in devices]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SizesError(f"{where} has no {', '.join(missing)}")
+    extra = sorted(set(found) - set(names)) + sorted({n for n in found if found.count(n) > 1})
+    if extra:
+        raise SizesError(f"{where}: {', '.join(extra)} is not one of {', '.join(names)} "
+                         f"exactly once")
+    return tuple(sorted(devices, key=lambda device: names.index(device.name)))
+
+
+def read_sizes(path: Path | str) -> Sizes:
+    """The sizer's output, checked for every device and value that a view needs."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise SizesError(f"cannot read sizes {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise SizesError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise SizesError(f"{path}: not a table of sizes")
+    for key in ("amplifier", "bias", "intent_file", "inputs"):
+        if key not in data:
+            raise SizesError(f"{path} has no {key}")
+    bias = data["bias"]
+    if not isinstance(bias, dict) or "devices" not in bias or "reference_na" not in bias:
+        raise SizesError(f"{path}: bias has no devices or no reference_na")
+    intent_file = data["intent_file"]
+    digest = data["inputs"].get(intent_file) if isinstance(data["inputs"], dict) else None
+    if not isinstance(digest, str):
+        raise SizesError(f"{path}: inputs hold no digest of {intent_file!r}")
+    return Sizes(path,
+                 _group(f"{path}: amplifier", data["amplifier"], AMPLIFIER),
+                 _group(f"{path}: bias", bias["devices"], BIAS),
+                 _number(f"{path}: bias", "reference_na", bias["reference_na"]),
+                 intent_file, digest)
