@@ -6,32 +6,71 @@ inversion, M2 and M3 are the NMOS and PMOS cascodes, and M4 is the current sourc
 the bias network. The output is inverting, so a detector current drawn out of ``in`` ramps ``out``
 upward once the integration capacitor is placed around the core.
 
-The sizes are set by hand for a current of 8 nA with long cascodes. The sizer replaces them once it
-is built.
+The schematic, the testbench and the layout are generated from the sizer's output
+(``doc/sizer.rst``), so a change of the design intent reaches every view through ``make``. The
+sizes below are those of ``build/sizes/pixel.json`` for the committed intent. W is the width of the
+whole device, split into ``nf`` fingers.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
      - Model
-     - W/L (um)
+     - W / L (um)
+     - nf
      - Drain, gate, source, body
    * - M1
      - nfet_g5v0d10v5
-     - 2 / 2
+     - 14.1 / 0.5
+     - 5
      - ``n1``, ``in``, ``vss``, ``vss``
    * - M2
      - nfet_g5v0d10v5
-     - 1 / 2
+     - 1 / 8
+     - 1
      - ``out``, ``vbnc``, ``n1``, ``vss``
    * - M3
      - pfet_g5v0d10v5
-     - 1 / 2
+     - 2.43 / 8
+     - 1
      - ``out``, ``vbpc``, ``n2``, ``vdd``
    * - M4
      - pfet_g5v0d10v5
-     - 1 / 4
+     - 1.425 / 8
+     - 1
      - ``n2``, ``vbp``, ``vdd``, ``vdd``
+
+M4 is ``mirror_ratio`` units of the reference diode's unit. A device of several units is drawn in
+the schematic as that many instances of the kit symbol, never with a multiplier.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Made by
+     - Path
+   * - schematic and symbol
+     - ``python -m akin_sizer.cli schematic`` (``make schematic``)
+     - ``build/xschem/ctia_amp.sch`` and ``.sym``, committed as ``xschem/ctia_amp.sch`` and
+       ``.sym`` by ``make refresh``
+   * - netlist
+     - xschem, from the generated schematic
+     - ``build/netlist/ctia_amp.spice``
+   * - testbench
+     - ``python -m akin_sizer.cli benches`` (``make benches``) from
+       ``templates/amp_openloop.sp.j2``
+     - ``build/benches/amp_openloop.sp``
+   * - layout
+     - ``layout/devices.tcl`` and ``akin_sizer.layout.amplifier`` (``make layout``), both reading
+       the sizes
+     - ``build/gds/ctia_amp.gds``
+
+The schematic carries a note naming the command, the sizes file and the intent with the first 16
+digits of its sha256. The sign-off holds the committed schematic and symbol equal to the ones just
+built, so an intent changed without ``make refresh`` fails the sign-off's ``rebuilt`` check.
 
 Ports
 -----
@@ -75,50 +114,84 @@ Ports
 Layout
 ------
 
-``layout/devices.tcl`` draws each device with Magic's sky130 generator at the netlist's sizes, and
-``akin_sizer.layout.amplifier`` places and wires them. The pfets sit in one nwell, tied to ``vdd``
-by an n-tap strip above them, and the nfets sit below. One p+ tap ring (tap under psdm, with
+``layout/devices.tcl`` draws each device with Magic's sky130 generator, all units and fingers of a
+device side by side in one diffusion, and ``akin_sizer.layout.amplifier`` places and wires them.
+The pfets sit in one nwell, tied to ``vdd`` by an n-tap strip above them, and the nfets sit below.
+Two met2 straps run along each row over the diffusion, 0.5 um apart, one joining the drains of the
+left device with the sources of the right one (``n1`` and ``n2``) and the other joining the outer
+terminals. A finger must therefore be at least 0.82 um wide, and a narrower one is refused. The
+gate pads of a multi-finger device are joined on met1. One p+ tap ring (tap under psdm, with
 licons, li1 and met1) surrounds all four devices and ties the substrate to ``vss``. One
 thick-oxide marker shape covers the whole cell, because DRC fails where the marker's edge crosses
-a device. Signals leave the ring on met2. The cell measures 11.22 um by 9.04 um (101.4 um2).
+a device. Signals leave the ring on met2. The cell measures 21.84 um by 11.29 um (246.5 um2).
 
 Testbench
 ---------
 
-``benches/amp_openloop.sp`` holds ``out`` at 1.65 V with a bench servo and reads the gain at 1 Hz as
-v(out)/v(in) at M1's gate. The amplifier's ``vdd`` has its own source, whose current is the
-figure. The bias lines come from kit transistors on a second 3.3 V source, fed by one ideal 8 nA
-reference: a diode-connected pfet of M4's size gives ``vbp``, a second pfet diode under it gives
-``vbpc``, and a mirrored branch into two stacked nfet diodes gives ``vbnc``. The reading is
-repeated with the servo corner moved from 1 mHz to 1 uHz, and the change is printed as
-``servo_shift_db``.
+``templates/amp_openloop.sp.j2`` holds ``out`` at 1.65 V with a bench servo and reads the gain at 1
+Hz as v(out)/v(in) at M1's gate. The amplifier's ``vdd`` has its own source, whose current is the
+figure. The bias lines come from the sizer's bias network (subcircuit ``ctia_bias``, every unit a
+kit instance) on a second 3.3 V source, fed by the ideal ``reference_na`` of 100 nA into the
+``vbp`` diode. The reading is repeated with the servo corner moved from 1 mHz to 1 uHz, and the
+change is printed as ``servo_shift_db``. The rendered deck carries the sign-off's ``[spice]``
+options.
 
 Results
 -------
 
 From ``signoff run signoff/pixel.toml`` (sign-off 1.6c) on the RC-extracted layout, as run by
-``make test``:
+``make test`` in ``.ci/run`` on a fresh clone, beside the sizer's predictions from its tables:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Gain (dB)
-     - Supply current (nA)
+     - Gain, predicted / extracted (dB)
+     - Supply current, predicted / extracted (nA)
      - Servo shift (dB)
    * - tt, 27 C
-     - 94.5
-     - 8.00
-     - 1.5e-5
+     - 81.70 / 81.98
+     - 7.321 / 7.294
+     - 3.8e-5
    * - ss_hot, 85 C
-     - 92.7
-     - 8.00
-     - 1.3e-5
+     - 81.82 / 81.87
+     - 7.414 / 7.398
+     - 4.9e-5
    * - ff_cold, -40 C
-     - 95.5
-     - 8.00
-     - 2.3e-5
+     - 82.14 / 82.08
+     - 7.168 / 7.120
+     - 1.5e-6
 
 The rows ``core_gain`` (at least 60 dB), ``core_current`` (at most 20 nA) and ``core_servo_shift``
 (at most 0.1 dB) are met at every corner. DRC (KLayout deck and Magic's full rules) and LVS are
-clean.
+clean, and extraction adds 31.2 fF of wiring capacitance.
+
+Planted faults
+--------------
+
+The sign-off plants each fault in a copy of the project, runs its build there and runs the named
+check alone. The figures below are from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Build
+     - Outcome
+   * - ``doubled_mirror_ratio``: ``mirror_ratio`` 2 in the intent, ``reference_na`` unchanged
+     - ``make sizes schematic benches layout``
+     - Not caught. The core draws 14.61, 14.81 and 14.29 nA at tt, ss_hot and ff_cold, under the
+       20 nA of ``core_current``. Listed in ``signoff/pending``.
+   * - ``short_cascode``: M2 and M3 at 0.5 um in the sizes output, nothing else changed
+     - ``make schematic benches layout``
+     - Caught by ``core_gain``: 51.06, 53.56 and 55.51 dB at tt, ss_hot and ff_cold.
+   * - ``stale_schematic``: ``gain_db`` raised in the intent without ``make refresh``
+     - ``make sizes schematic``
+     - Caught by ``rebuilt``: the committed schematic differs from the one built.
+   * - ``guard_ring_gap``: 1 um cut from the ring in the built GDS
+     - ``tests/faults/cut_ring.py``
+     - Caught by the ring check (``ring: open``).
+
+The doubled mirror stays under the limit because the sizer sets the current from the reset
+settling need, about 7.4 nA, and twice that is still under 20 nA. The design is not made weaker to
+catch it.

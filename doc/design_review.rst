@@ -82,14 +82,22 @@ Findings of the first review
      - breaks a requirement
      - ``reference_na`` and ``mirror_ratio`` are separate intent values. The current is set by
        the settling need, not by the fault. A fault that is not caught stays listed.
-     - Not built yet. The fault comes with the bias mirror and the sizer.
+     - The fault ``doubled_mirror_ratio`` of ``signoff/pixel.toml`` sets ``mirror_ratio`` to 2
+       in the intent and rebuilds sizes, schematic, testbench and layout. The sizer keeps the
+       reference at 100 nA and the diode at 13 units and doubles M4, so the core draws 14.61,
+       14.81 and 14.29 nA at tt, ss_hot and ff_cold on the extracted layout, under the 20 nA
+       limit. The sized core draws 7.40 nA at most, below the 10.6 nA that the plan's second
+       risk names, so the fault is not caught and stands in ``signoff/pending`` with these
+       figures.
    * - R9
      - With long devices both cascodes at 0.5 um still give 72 dB to 74 dB, so the short-cascode
        fault passes the 60 dB row.
      - breaks a requirement
      - Long cascodes, M1 at the shortest length that meets 66 dB at the worst corner, M4 sized
        by matching. A fault that is not caught stays listed.
-     - Not built yet. The fault comes with the sized amplifier (see case S3 below).
+     - The fault ``short_cascode`` (see case S3 below). M1 at 0.5 um carries the gain, so the
+       core with both cascodes at 0.5 um reads 51.1, 53.6 and 55.5 dB at tt, ss_hot and ff_cold
+       on the extracted layout, and ``core_gain`` catches it.
    * - R10
      - In a 4x4 tile the pixels draw 0.16 uA of about 4.2 uA, so a doubled pixel term moves the
        total by 3.8 % and passes 10 %, and with 4 rows and 4 columns a swap of M and N changes
@@ -177,7 +185,7 @@ when they were reported.
      - ``studies/sample_col.sp`` (tt, 27 C, MF 2/1, 25 fF hold, 2.15 V sampled) reads 2.336 V on
        ``hold`` after sampling with ``col`` at 0 V and 2.060 V with ``col`` at 1.8 V, both read
        with ``col`` at 1.0 V. The case holds. The pixel is not built yet, and the case is on the
-       pending list under ``sizer:amplifier:benches``.
+       pending list under ``benches:pixel:noise``, with the readout bench.
    * - S2
      - CI ran the project's own checks only as catchers of planted faults, so a broken ring on
        the clean design could ship while its planted copy counted as caught.
@@ -194,7 +202,11 @@ when they were reported.
      - breaks a requirement
      - The fault is planted after sizing. It changes only the cascode lengths in the sizes output
        and rebuilds the schematic and layout without a new search.
-     - Not built yet. The rule stands in the pending row ``faults:pixel:short_cascode``.
+     - The fault ``short_cascode`` of ``signoff/pixel.toml`` is a patch of
+       ``build/sizes/pixel.json`` that sets M2 and M3 to 0.5 um and nothing else, followed by
+       ``make schematic benches layout``. ``test_short_cascode_fault_changes_the_cascode_lengths_alone``
+       in ``tests/test_sizes.py`` applies it to the sizes of every build and finds only those two
+       lengths changed. The sign-off's fault run catches it on ``core_gain`` (51.1 dB at tt).
 
 Findings of the review of the sizer, writer, prediction and pixel work orders
 ----------------------------------------------------------------------------
@@ -226,10 +238,12 @@ Findings of the review of the sizer, writer, prediction and pixel work orders
      - breaks a requirement
      - Every entry point is ``python -m akin_sizer.cli`` from the project's root, and the
        prediction check prints the path of the ``physics.py`` it loaded.
-     - The Makefile calls ``build/venv/bin/python -m akin_sizer.cli`` for the sweep, the fit and
-       the sizer (``make sizes``). ``tests/test_entry_points.py`` finds no call of the console
-       script in the Makefile, ``signoff/pixel.toml``, ``.ci/run`` or ``tests/faults``. The
-       prediction check and the planted faults that use it are not built yet.
+     - The Makefile calls ``build/venv/bin/python -m akin_sizer.cli`` for the sweep, the fit,
+       the sizer, the schematic writer and the benches, and ``-m akin_sizer.layout.amplifier``
+       for the layout, so the fault builds of ``doubled_mirror_ratio``, ``short_cascode`` and
+       ``stale_schematic`` run the copy's own code. ``tests/test_entry_points.py`` finds no call
+       of the console script in the Makefile, ``signoff/pixel.toml``, ``.ci/run`` or
+       ``tests/faults``. The prediction check and the eta fault are not built yet.
    * - R18
      - With the eta patch the sizer reaches the same gm at less current, so a gm comparison on
        an old netlist cancels.
@@ -253,5 +267,10 @@ Findings of the review of the sizer, writer, prediction and pixel work orders
        overwritten the committed file.
      - blocks sign-off
      - The writer writes into ``build/``, and only ``make refresh`` refreshes the committed copy.
-     - Not built yet. Comes with the schematic writer. ``make refresh`` exists and copies only
-       the device tables so far.
+     - ``python -m akin_sizer.cli schematic`` writes ``build/xschem/ctia_amp.sch`` and its
+       symbol, with the intent's digest in a note on the sheet. ``make refresh`` alone copies
+       them to ``xschem/``, and two ``[[rebuilt]]`` entries of ``signoff/pixel.toml`` hold the
+       committed copies equal to the built ones. No test of the project repeats that comparison.
+       The fault ``stale_schematic`` raises ``gain_db`` in the intent and runs
+       ``make sizes schematic`` without a refresh, and the sign-off's ``rebuilt`` check catches
+       it.

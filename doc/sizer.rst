@@ -14,6 +14,12 @@ The output is ``build/sizes/pixel.json``. A target that no length of M1 can meet
 with exit status 1 and the best figure reached, for example
 ``gain 91.4 dB at ff_cold with M1 at 6 um; the target is 200 dB``.
 
+The schematic writer, the testbench templates and both layout steps read this file, the Python ones
+through ``akin_sizer/sizes.py`` and Magic through Tcl's JSON reader. Each refuses a file that lacks
+a device of the amplifier (M1 to M4) or of the bias network (PA, PM, NB, NM, PB), or a value of
+one, and names the file, the device and the key. The file also names the intent it was sized from
+(``intent_file``) with that file's sha256.
+
 Design intent
 -------------
 
