@@ -1,16 +1,13 @@
-import math
 import re
 from pathlib import Path
 
-from .sizes import AMPLIFIER, MODELS, NFET, PFET, PORTS, Device, Sizes
+from .sizes import PFET, PORTS, Device, Sizes, SizesError, check_sizes
 
 CELL = "ctia_amp"
 ROOT = Path(__file__).resolve().parent.parent
 VERSION = "v {xschem version=3.4.5 file_version=1.2}"
 PIN_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym",
                "inout": "devices/iopin.sym"}
-NODE = re.compile(r"\w+", re.ASCII)
-DIGEST = re.compile(r"[0-9a-f]{16,}")
 
 # sheet grid
 LEFT, TOP = 400, -480
@@ -65,41 +62,11 @@ def _shown(path: Path | str) -> str:
     return path.name
 
 
-def _check_device(device: Device) -> None:
-    name = device.name
-    if name not in AMPLIFIER:
-        raise SchematicError(f"amplifier device {name!r} is not one of {', '.join(AMPLIFIER)}")
-    if device.model not in MODELS:
-        raise SchematicError(f"{name} uses {device.model!r}, not {NFET} or {PFET}")
-    for key in ("w_um", "l_um", "units", "fingers"):
-        value = getattr(device, key)
-        kinds = (int,) if key in ("units", "fingers") else (int, float)
-        if isinstance(value, bool) or not isinstance(value, kinds) or not math.isfinite(value) \
-                or value <= 0:
-            raise SchematicError(f"{name}: {key} is {value!r}, not a value above zero")
-    for key in ("drain", "gate", "source", "body"):
-        value = getattr(device, key)
-        if not isinstance(value, str) or not NODE.fullmatch(value):
-            raise SchematicError(f"{name}: {key} is {value!r}, not a node name")
-
-
 def _check(sizes: Sizes) -> None:
-    if not isinstance(sizes.path, (str, Path)) or not str(sizes.path):
-        raise SchematicError(f"sizes come from no file ({sizes.path!r})")
-    where = _shown(sizes.path)
-    if not isinstance(sizes.intent_file, str) or not sizes.intent_file:
-        raise SchematicError(f"{where}: intent file is {sizes.intent_file!r}, not a path")
-    if not isinstance(sizes.intent_sha256, str) or not DIGEST.fullmatch(sizes.intent_sha256):
-        raise SchematicError(f"{where}: intent digest {sizes.intent_sha256!r} is not a sha256")
-    for device in sizes.amplifier:
-        _check_device(device)
-    found = [device.name for device in sizes.amplifier]
-    missing = [name for name in AMPLIFIER if name not in found]
-    if missing:
-        raise SchematicError(f"{where}: amplifier has no {', '.join(missing)}")
-    twice = sorted({name for name in found if found.count(name) > 1})
-    if twice:
-        raise SchematicError(f"{where}: amplifier has {', '.join(twice)} twice")
+    try:
+        check_sizes(sizes)
+    except SizesError as error:
+        raise SchematicError(str(error)) from None
 
 
 def unit_names(device: Device) -> list[str]:

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +15,8 @@ PORTS = (("vdd", "inout"), ("vss", "inout"), ("in", "in"), ("out", "out"), ("vbp
 BIAS_PORTS = ("vdd", "vss", "vbp", "vbpc", "vbnc")
 AMPLIFIER = ("M1", "M2", "M3", "M4")
 BIAS = ("PA", "PM", "NB", "NM", "PB")
+NODE = re.compile(r"\w+", re.ASCII)
+DIGEST = re.compile(r"[0-9a-f]{64}")
 
 
 class SizesError(Exception):
@@ -72,33 +75,40 @@ def _number(where: str, key: str, value, integer: bool = False) -> float:
     return value
 
 
+def check_device(where: str, device: Device) -> Device:
+    where = f"{where}: {device.name}"
+    if device.model not in MODELS:
+        raise SizesError(f"{where} uses {device.model!r}, not one of {', '.join(MODELS)}")
+    for key in ("w_um", "l_um"):
+        _number(where, key, getattr(device, key))
+    for key in ("units", "fingers"):
+        _number(where, key, getattr(device, key), integer=True)
+    for key in ("drain", "gate", "source", "body"):
+        value = getattr(device, key)
+        if not isinstance(value, str) or not NODE.fullmatch(value):
+            raise SizesError(f"{where}: {key} is {value!r}, not a node name")
+    return device
+
+
 def device_entry(where: str, entry) -> Device:
     if not isinstance(entry, dict):
         raise SizesError(f"{where}: a device entry is {type(entry).__name__}, not a table")
     name = entry.get("name")
     if not isinstance(name, str) or not name:
         raise SizesError(f"{where}: a device has no name")
-    where = f"{where}: {name}"
     missing = [key for key in ("model", "w_um", "l_um", "units", "fingers", "drain", "gate",
                                "source", "body") if key not in entry]
     if missing:
-        raise SizesError(f"{where} has no {', '.join(missing)}")
-    if entry["model"] not in MODELS:
-        raise SizesError(f"{where} uses {entry['model']!r}, not one of {', '.join(MODELS)}")
-    for key in ("drain", "gate", "source", "body"):
-        if not isinstance(entry[key], str) or not entry[key]:
-            raise SizesError(f"{where}: {key} is {entry[key]!r}, not a node name")
-    return Device(name, entry["model"], _number(where, "w_um", entry["w_um"]),
-                  _number(where, "l_um", entry["l_um"]),
-                  _number(where, "units", entry["units"], integer=True),
-                  entry["drain"], entry["gate"], entry["source"], entry["body"],
-                  _number(where, "fingers", entry["fingers"], integer=True))
+        raise SizesError(f"{where}: {name} has no {', '.join(missing)}")
+    return check_device(where, Device(name, entry["model"], entry["w_um"], entry["l_um"],
+                                      entry["units"], entry["drain"], entry["gate"],
+                                      entry["source"], entry["body"], entry["fingers"]))
 
 
-def _group(where: str, entries, names: tuple[str, ...]) -> tuple[Device, ...]:
-    if not isinstance(entries, list):
-        raise SizesError(f"{where} is not a list of devices")
-    devices = tuple(device_entry(where, entry) for entry in entries)
+def check_group(where: str, devices: tuple[Device, ...], names: tuple[str, ...]) \
+        -> tuple[Device, ...]:
+    for device in devices:
+        check_device(where, device)
     found = [device.name for device in devices]
     missing = [name for name in names if name not in found]
     if missing:
@@ -108,6 +118,24 @@ def _group(where: str, entries, names: tuple[str, ...]) -> tuple[Device, ...]:
         raise SizesError(f"{where}: {', '.join(extra)} is not one of {', '.join(names)} "
                          f"exactly once")
     return tuple(sorted(devices, key=lambda device: names.index(device.name)))
+
+
+def check_sizes(sizes: Sizes) -> Sizes:
+    """Every device and value that a view needs, for sizes read from a file or made in code."""
+    where = str(sizes.path)
+    if not isinstance(sizes.intent_sha256, str) or not DIGEST.fullmatch(sizes.intent_sha256):
+        raise SizesError(f"{where}: the digest of {sizes.intent_file!r} is "
+                         f"{sizes.intent_sha256!r}, not a sha256")
+    _number(f"{where}: bias", "reference_na", sizes.reference_na)
+    check_group(f"{where}: amplifier", sizes.amplifier, AMPLIFIER)
+    check_group(f"{where}: bias", sizes.bias, BIAS)
+    return sizes
+
+
+def _group(where: str, entries, names: tuple[str, ...]) -> tuple[Device, ...]:
+    if not isinstance(entries, list):
+        raise SizesError(f"{where} is not a list of devices")
+    return check_group(where, tuple(device_entry(where, entry) for entry in entries), names)
 
 
 def read_sizes(path: Path | str) -> Sizes:
@@ -129,10 +157,8 @@ def read_sizes(path: Path | str) -> Sizes:
         raise SizesError(f"{path}: bias has no devices or no reference_na")
     intent_file = data["intent_file"]
     digest = data["inputs"].get(intent_file) if isinstance(data["inputs"], dict) else None
-    if not isinstance(digest, str):
+    if digest is None:
         raise SizesError(f"{path}: inputs hold no digest of {intent_file!r}")
-    return Sizes(path,
-                 _group(f"{path}: amplifier", data["amplifier"], AMPLIFIER),
-                 _group(f"{path}: bias", bias["devices"], BIAS),
-                 _number(f"{path}: bias", "reference_na", bias["reference_na"]),
-                 intent_file, digest)
+    return check_sizes(Sizes(path, _group(f"{path}: amplifier", data["amplifier"], AMPLIFIER),
+                             _group(f"{path}: bias", bias["devices"], BIAS),
+                             bias["reference_na"], intent_file, digest))
