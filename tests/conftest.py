@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 from pathlib import Path
@@ -28,3 +29,17 @@ def program():
         assert path, f"{name} is not on PATH"
         return path
     return find
+
+
+@pytest.fixture
+def edited_sizes(repo: Path, tmp_path: Path):
+    """The sizes of make sizes, changed in place by edit and written to a file of the test's own;
+    a missing build fails here."""
+    def write(edit=None) -> Path:
+        data = json.loads((repo / "build" / "sizes" / "pixel.json").read_text())
+        if edit:
+            edit(data)
+        path = tmp_path / "pixel.json"
+        path.write_text(json.dumps(data))
+        return path
+    return write

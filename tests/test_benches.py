@@ -1,4 +1,3 @@
-import json
 from pathlib import Path
 
 import pytest
@@ -45,14 +44,12 @@ def test_undefined_value_names_template_and_value(sizes: Sizes, tmp_path: Path):
     assert not (output / "bad.sp").exists()
 
 
-def test_bias_without_pb_fails(repo: Path, tmp_path: Path):
-    data = json.loads((repo / "build/sizes/pixel.json").read_text())
-    data["bias"]["devices"] = [device for device in data["bias"]["devices"]
-                               if device["name"] != "PB"]
-    path = tmp_path / "pixel.json"
-    path.write_text(json.dumps(data))
+def test_bias_without_pb_fails(edited_sizes):
+    def drop_pb(data):
+        data["bias"]["devices"] = [device for device in data["bias"]["devices"]
+                                   if device["name"] != "PB"]
     with pytest.raises(SizesError, match="bias has no PB"):
-        read_sizes(path)
+        read_sizes(edited_sizes(drop_pb))
 
 
 def test_folder_without_templates_fails(sizes: Sizes, tmp_path: Path):

@@ -1,4 +1,3 @@
-import json
 import os
 import subprocess
 
@@ -20,14 +19,6 @@ def draw(kit, program, repo, sizes, devices):
         cwd=devices.parent, env=environment, capture_output=True, text=True, timeout=120)
 
 
-def edited(repo, tmp_path, edit):
-    data = json.loads((repo / "build" / "sizes" / "pixel.json").read_text())
-    edit(data)
-    path = tmp_path / "pixel.json"
-    path.write_text(json.dumps(data))
-    return path
-
-
 def drop_w(data):
     del data["amplifier"][1]["w_um"]
 
@@ -40,8 +31,8 @@ def foreign_model(data):
     (drop_w, "M2 has no w_um"),
     (foreign_model, "M1 uses nokit_fet, which has no generator here"),
 ])
-def test_bad_sizes_stop_the_generator(repo, kit, program, tmp_path, edit, message):
-    run = draw(kit, program, repo, edited(repo, tmp_path, edit), tmp_path / "devices")
+def test_bad_sizes_stop_the_generator(repo, kit, program, edited_sizes, tmp_path, edit, message):
+    run = draw(kit, program, repo, edited_sizes(edit), tmp_path / "devices")
     output = run.stdout + run.stderr
     assert run.returncode == 1, output
     assert any(line.startswith("devices.tcl:") and message in line
@@ -59,11 +50,11 @@ def test_missing_or_garbled_sizes(repo, kit, program, tmp_path, text, message):
     assert message in run.stdout + run.stderr
 
 
-def test_mirror_units_share_one_diffusion(repo, kit, program, tmp_path):
+def test_mirror_units_share_one_diffusion(repo, kit, program, edited_sizes, tmp_path):
     """Two units of M4, as a doubled mirror ratio gives, are drawn and wired as two fingers."""
     def double_m4(data):
         data["amplifier"][3]["units"] = 2
-    sizes = edited(repo, tmp_path, double_m4)
+    sizes = edited_sizes(double_m4)
     run = draw(kit, program, repo, sizes, tmp_path / "devices")
     assert run.returncode == 0, run.stdout + run.stderr
     assert "M4 pfet_g5v0d10v5 W=1.425 L=8.0 nf=2" in run.stdout

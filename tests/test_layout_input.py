@@ -1,20 +1,15 @@
-import json
-
 import pytest
 
 from akin_sizer.layout import amplifier
 from akin_sizer.layout.amplifier import LayoutError, build
 
 
-def sizes_with(repo, tmp_path, change=None):
-    data = json.loads((repo / "build" / "sizes" / "pixel.json").read_text())
-    if change:
+def changing(change):
+    def edit(data):
         devices = {device["name"]: device for device in data["amplifier"]}
-        for name, values in change.items():
+        for name, values in (change or {}).items():
             devices[name].update(values)
-    path = tmp_path / "pixel.json"
-    path.write_text(json.dumps(data))
-    return path
+    return edit
 
 
 @pytest.mark.parametrize("change, kit, message", [
@@ -25,10 +20,10 @@ def sizes_with(repo, tmp_path, change=None):
     ({"M3": {"model": "nfet_g5v0d10v5"}}, "sky130A", r"draws M3 as pfet_g5v0d10v5"),
     ({"M2": {"w_um": 0.8}}, "sky130A", r"M2: fingers of 0\.8 um leave no room"),
 ])
-def test_bad_input_is_named(repo, tmp_path, change, kit, message):
+def test_bad_input_is_named(edited_sizes, tmp_path, change, kit, message):
     output = tmp_path / "gds" / "ctia_amp.gds"
     with pytest.raises(LayoutError, match=message):
-        build(sizes_with(repo, tmp_path, change), tmp_path / "devices", output, kit)
+        build(edited_sizes(changing(change)), tmp_path / "devices", output, kit)
     assert not output.exists()
 
 
@@ -37,8 +32,8 @@ def test_missing_sizes(tmp_path):
         build(tmp_path / "absent.json", tmp_path / "devices", tmp_path / "out.gds", "sky130A")
 
 
-def test_main_reports_unknown_kit(repo, tmp_path, capsys):
-    code = amplifier.main(["--sizes", str(sizes_with(repo, tmp_path)),
+def test_main_reports_unknown_kit(edited_sizes, tmp_path, capsys):
+    code = amplifier.main(["--sizes", str(edited_sizes()),
                            "--devices", str(tmp_path / "devices"),
                            "--output", str(tmp_path / "ctia_amp.gds"),
                            "--kit", "nokit"])

@@ -1,22 +1,9 @@
-import json
 import shutil
 import subprocess
 
 import pytest
 
 from akin_sizer.sizes import SizesError, read_sizes
-
-
-@pytest.fixture
-def built(repo):
-    # the sizer's output of make sizes; a missing file fails here
-    return json.loads((repo / "build" / "sizes" / "pixel.json").read_text())
-
-
-def write(tmp_path, data):
-    path = tmp_path / "pixel.json"
-    path.write_text(json.dumps(data))
-    return path
 
 
 def test_built_sizes_read_in_stack_order(repo):
@@ -27,16 +14,18 @@ def test_built_sizes_read_in_stack_order(repo):
     assert len(sizes.intent_sha256) == 64
 
 
-def test_missing_device(built, tmp_path):
-    built["amplifier"] = [d for d in built["amplifier"] if d["name"] != "M3"]
+def test_missing_device(edited_sizes):
+    def drop_m3(data):
+        data["amplifier"] = [d for d in data["amplifier"] if d["name"] != "M3"]
     with pytest.raises(SizesError, match="amplifier has no M3"):
-        read_sizes(write(tmp_path, built))
+        read_sizes(edited_sizes(drop_m3))
 
 
-def test_device_twice(built, tmp_path):
-    built["amplifier"].append(dict(built["amplifier"][0]))
+def test_device_twice(edited_sizes):
+    def repeat_m1(data):
+        data["amplifier"].append(dict(data["amplifier"][0]))
     with pytest.raises(SizesError, match="M1 is not one of .* exactly once"):
-        read_sizes(write(tmp_path, built))
+        read_sizes(edited_sizes(repeat_m1))
 
 
 @pytest.mark.parametrize("key, value, message", [
@@ -45,22 +34,25 @@ def test_device_twice(built, tmp_path):
     ("units", 1.5, r"M2: units is 1.5, not a whole number above zero"),
     ("model", "nokit_fet", r"M2 uses 'nokit_fet'"),
 ])
-def test_bad_value(built, tmp_path, key, value, message):
-    built["amplifier"][1][key] = value
+def test_bad_value(edited_sizes, key, value, message):
+    def spoil(data):
+        data["amplifier"][1][key] = value
     with pytest.raises(SizesError, match=message):
-        read_sizes(write(tmp_path, built))
+        read_sizes(edited_sizes(spoil))
 
 
-def test_missing_key(built, tmp_path):
-    del built["bias"]["devices"][0]["fingers"]
+def test_missing_key(edited_sizes):
+    def drop_fingers(data):
+        del data["bias"]["devices"][0]["fingers"]
     with pytest.raises(SizesError, match="PA has no fingers"):
-        read_sizes(write(tmp_path, built))
+        read_sizes(edited_sizes(drop_fingers))
 
 
-def test_no_intent_digest(built, tmp_path):
-    del built["inputs"][built["intent_file"]]
+def test_no_intent_digest(edited_sizes):
+    def drop_digest(data):
+        del data["inputs"][data["intent_file"]]
     with pytest.raises(SizesError, match="no digest of 'design/pixel.toml'"):
-        read_sizes(write(tmp_path, built))
+        read_sizes(edited_sizes(drop_digest))
 
 
 def test_missing_and_garbled_files(tmp_path):
