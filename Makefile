@@ -98,6 +98,8 @@ $(GDS): $(DEVICES)/.drawn $(wildcard akin_sizer/layout/*.py) akin_sizer/sizes.py
 # the project's own checks, on the clean build
 check: views | $(STAMP)
 	$(RUN) -m akin_sizer.layout.ring $(GDS)
+	$(RUN) -m akin_sizer.cli check-prediction $(SIZES) --workers $(WORKERS) \
+	    --runs $(BUILD)/runs/prediction
 
 signoff: views | $(STAMP)
 	signoff run signoff/pixel.toml -v

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import benches, fit, ngspice, schematic, sizer, sweep, tables
+from . import benches, fit, ngspice, physics, prediction, schematic, sizer, sweep, tables
 from .corners import LIMITS, CornerError, read_corners
 from .sizes import SIZES, SizesError, read_sizes
 
@@ -92,6 +92,20 @@ def run_benches(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def run_check_prediction(arguments: argparse.Namespace) -> int:
+    corners = read_corners(arguments.limits)
+    options = ngspice.spice_options(arguments.config)
+    sizes = prediction.read_predictions(arguments.sizes)
+    print(f"prediction: physics.py loaded from {Path(physics.__file__).resolve()}")
+    print(f"prediction: {arguments.sizes} against ngspice at "
+          f"{', '.join(corner.name for corner in corners)} of {arguments.limits}")
+    lines, passed = prediction.check(sizes, corners, options, arguments.runs, arguments.workers)
+    for line in lines:
+        print(f"prediction: {line}")
+    print(f"prediction: {'pass' if passed else 'fail'}")
+    return 0 if passed else 1
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="akin-sizer")
     commands = top.add_subparsers(dest="command", required=True)
@@ -136,6 +150,15 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--output", type=Path, default=Path("build/benches"))
     command.add_argument("--config", type=Path, default=ngspice.CONFIG)
     command.set_defaults(run=run_benches)
+
+    command = commands.add_parser("check-prediction", help="the sizer's gm, gm/ID, gain and "
+                                  "current against ngspice at every corner")
+    command.add_argument("sizes", type=Path, nargs="?", default=SIZES)
+    command.add_argument("--limits", type=Path, default=LIMITS)
+    command.add_argument("--config", type=Path, default=ngspice.CONFIG)
+    command.add_argument("--runs", type=Path, default=prediction.RUNS)
+    command.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    command.set_defaults(run=run_check_prediction)
     return top
 
 
@@ -144,7 +167,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         return arguments.run(arguments)
     except (CornerError, tables.TableError, ngspice.SpiceError, sizer.SizerError, SizesError,
-            schematic.SchematicError, benches.BenchError, ValueError) as error:
+            schematic.SchematicError, benches.BenchError, prediction.PredictionError,
+            ValueError) as error:
         print(f"akin-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -138,9 +138,7 @@ def _group(where: str, entries, names: tuple[str, ...]) -> tuple[Device, ...]:
     return check_group(where, tuple(device_entry(where, entry) for entry in entries), names)
 
 
-def read_sizes(path: Path | str) -> Sizes:
-    """The sizer's output, checked for every device and value that a view needs."""
-    path = Path(path)
+def load(path: Path) -> dict:
     try:
         data = json.loads(path.read_text())
     except OSError as error:
@@ -149,6 +147,13 @@ def read_sizes(path: Path | str) -> Sizes:
         raise SizesError(f"{path}: not JSON ({error})") from None
     if not isinstance(data, dict):
         raise SizesError(f"{path}: not a table of sizes")
+    return data
+
+
+def read_sizes(path: Path | str) -> Sizes:
+    """The sizer's output, checked for every device and value that a view needs."""
+    path = Path(path)
+    data = load(path)
     for key in ("amplifier", "bias", "intent_file", "inputs"):
         if key not in data:
             raise SizesError(f"{path} has no {key}")

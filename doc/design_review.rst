@@ -122,7 +122,14 @@ Findings of the first review
        ``physics.py`` for VT alone (``akin_sizer/fit.py``). ``tests/test_fit.py``:
        ``test_fit_recovers_known_eta``, ``test_slope_factor_from_slope_by_hand``,
        ``test_check_inside_and_past_the_limit`` and ``test_fit_command_fails_on_a_miss``. The
-       prediction check and the ``eta_inverted`` fault are not built yet.
+       fault ``eta_inverted`` of ``signoff/pixel.toml`` rebuilds with ``make sizes`` alone and is
+       judged by ``check-prediction``. It is not caught in the sign-off's fault run, because
+       ``make sizes`` itself refuses the patched law: the reset need falls by eta squared to
+       1.26 nA to 1.34 nA, which takes 74 to 79 diode units of the 100 nA reference, over the
+       sizer's 64, and a failed build is no catch. On the built sizes the check's gm/ID line reads
+       +411 % to +414 % (predicted over simulated about 5.3 times, eta squared), as
+       ``test_eta_patch_fails_the_gm_over_id_line_on_the_built_sizes`` in
+       ``tests/test_prediction.py`` shows on a patched copy. The miss stays listed.
    * - R13
      - ``make`` ran the sign-off, ``make test`` ran it again and CI a third time, and fault
        builds that call ``make`` nest sign-offs.
@@ -243,13 +250,24 @@ Findings of the review of the sizer, writer, prediction and pixel work orders
        for the layout, so the fault builds of ``doubled_mirror_ratio``, ``short_cascode`` and
        ``stale_schematic`` run the copy's own code. ``tests/test_entry_points.py`` finds no call
        of the console script in the Makefile, ``signoff/pixel.toml``, ``.ci/run`` or
-       ``tests/faults``. The prediction check and the eta fault are not built yet.
+       ``tests/faults``. ``check-prediction`` prints the path of the ``physics.py`` that it
+       loaded. ``test_eta_patch_fails_the_gm_over_id_line_on_the_built_sizes`` runs it in a
+       patched copy of the package and finds the copy's path and the patched law's figures.
    * - R18
      - With the eta patch the sizer reaches the same gm at less current, so a gm comparison on
        an old netlist cancels.
      - breaks a requirement
      - The check renders its decks from the sizes it is given and compares M1's gm/ID.
-     - Not built yet. Comes with the prediction check.
+     - ``python -m akin_sizer.cli check-prediction`` (``akin_sizer/prediction.py``) renders the
+       amplifier and the bias network from the sizes file it is given, in its own run folders,
+       and compares gm, gm/ID, gain and current at tt, ss_hot and ff_cold. The gm/ID line holds
+       ``physics.gm_over_id`` with the fitted eta against M1's simulated gm/ID. ``make check``
+       runs it in ``make test`` on the clean build, where every line lies within its limit
+       (worst: gm -2.5 %, gm/ID -2.8 %, gain -0.28 dB, current +0.6 %). The unit tests of
+       ``tests/test_prediction.py`` cover each limit just past and just inside, on either side,
+       the worst corner in either order, a missing corner, an empty result, a garbled ngspice
+       line and a hand calculation of the gm prediction at tt. The fault ``eta_inverted`` is
+       not caught in the sign-off's fault run (see R12).
    * - R19
      - The project's own runner kept ngspice's default gmin and ran without hsa, so its gain
        differs from the sign-off's by several dB.
@@ -261,7 +279,7 @@ Findings of the review of the sizer, writer, prediction and pixel work orders
        ``test_second_simulation_at_tt`` in ``tests/test_sizer.py`` runs the sized amplifier and
        its bias network at tt through the same runner, finds ``gmin=1e-15`` in the deck and hsa
        in the run folder, and holds the gain within 3 dB and M1's gm within 20 % of the sizer's
-       prediction. The check at every corner comes with the prediction check.
+       prediction. ``check-prediction`` runs the same deck at every corner in ``make test``.
    * - R20
      - A test comparing the generated schematic with the committed one ran after the build had
        overwritten the committed file.

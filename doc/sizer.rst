@@ -203,32 +203,82 @@ chip does not. M1 goes to the shortest table length because the weak-inversion l
 there at this density. The gain target does not bind, since every M1 length of the benchmark's
 grid reads over 80 dB with 8 um cascodes.
 
-Checks against ngspice
-----------------------
+Prediction check
+----------------
 
-``test_second_simulation_at_tt`` in ``tests/test_sizer.py`` simulates the sized amplifier and its
-bias network at tt through the project's runner (``akin_sizer.prediction``), with a bench servo
-holding ``out`` at 1.65 V. One run at each corner through the same function read:
+``python -m akin_sizer.cli check-prediction build/sizes/pixel.json`` holds the sizer's predictions
+against ngspice at every corner of the locked limits file. It renders its own deck from the sizes
+file that it is given (the amplifier and the sizer's bias network as kit devices, each unit its own
+instance, with the bench servo holding ``out`` at 1.65 V), so it never simulates a netlist older
+than the sizes. Each corner is one run through the project's runner, with the kit's hsa settings,
+seed 1 and the ``[spice]`` options of ``signoff/pixel.toml``. ``make check``, and so ``make test``,
+runs it on the clean build before the sign-off, and a miss fails the target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Simulated
+     - Limit
+   * - gm of M1
+     - sizer, ID / (eta VT) at the predicted current
+     - ``@m...[gm]`` of M1's units at the operating point
+     - 20 % of the simulated value
+   * - gm/ID of M1
+     - ``physics.gm_over_id`` with the fitted eta at the corner's temperature, computed when the
+       check runs
+     - gm over ``@m...[id]`` of M1
+     - 20 %
+   * - gain
+     - sizer
+     - v(out)/v(in) at M1's gate, 1 Hz, ``out`` at 1.65 V within 1 mV
+     - 3 dB
+   * - current
+     - sizer
+     - current of the amplifier's own ``vdd`` source
+     - 20 %
+
+The gm/ID line cannot be cancelled by any choice of current, and it is computed by the
+``physics.py`` that the check loaded, whose path the check prints. A corner with no prediction or
+no result, an ngspice error and a line that cannot be read fail the check. The run in ``make test``
+on the clean build read:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - gm1 predicted / simulated (nS)
+     - gm predicted / simulated (nS)
+     - gm/ID predicted / simulated (1/V)
      - Gain predicted / simulated (dB)
      - Current predicted / simulated (nA)
    * - tt
-     - 123.1 / 126.3
+     - 123.14 / 126.30
+     - 16.818 / 17.310
      - 81.70 / 81.98
      - 7.321 / 7.296
    * - ss_hot
-     - 104.8 / 107.4
+     - 104.82 / 107.42
+     - 14.138 / 14.524
      - 81.82 / 81.87
      - 7.414 / 7.396
    * - ff_cold
-     - 155.2 / 158.6
+     - 155.24 / 158.59
+     - 21.658 / 22.255
      - 82.14 / 82.08
      - 7.168 / 7.126
+
+The fitted eta reads gm/ID 2.7 % to 2.8 % under ngspice at each corner, so the gm prediction is low by
+the same share. ``test_gm_prediction_by_hand_at_tt`` in ``tests/test_prediction.py`` recomputes the
+tt figure from the tt current, eta = 2.29879 from ``tables/eta.csv`` and kT/q at 27 C.
+
+The fault ``eta_inverted`` writes eta in place of 1/eta in ``physics.gm_over_id``. On the built
+sizes the check's gm/ID line then reads +411 % to +414 % (eta squared, about 5.3), as
+``test_eta_patch_fails_the_gm_over_id_line_on_the_built_sizes`` shows on a patched copy of the
+package. The sign-off's fault run does not reach the check, because ``make sizes`` refuses the
+patched law first. The law cuts the reset need by eta squared to 1.26 nA to 1.34 nA, which the
+100 nA reference serves only with 74 to 79 diode units, over the sizer's 64. The sign-off counts a
+failed build as no catch, so the fault stays listed in ``signoff/pending``.
 
 The settling model was set beside two studies of the hand-sized core (M1 2/2, ideal 10 fF and
 100 fF, minimum reset switch, from 2.1 V at ss 85 C). It reads 26.4, 17.6, 10.5 and 6.6 us at 2, 3,

@@ -4,10 +4,11 @@ akin-sizer sizes nanoampere readout pixels on the SKY130 thick-oxide devices
 (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5) at 3.3 V and carries each block it
 designs through schematic, layout and sign-off. The first design is a CTIA pixel after the paper
 "Design of ultra-low-power readout circuit for 1024x1024 UV AlGaN focal plane arrays". The device tables
-with the fitted slope factor (`doc/tables.rst`), the sizer (`doc/sizer.rst`) and the amplifier core
-`ctia_amp` (`doc/ctia_amp.rst`), whose schematic, testbench and layout are generated from the
-sizes, are built now. The rest of the pixel, the column buffer and the bias DAC follow, and
-`signoff/pending` lists every part and specification row that is not built or not met yet.
+with the fitted slope factor, the sizer with its prediction check and the amplifier core `ctia_amp`,
+whose schematic, testbench and layout are generated from the sizes, are built now. Each is
+described in `doc/` ("Device tables and the slope factor", "Sizer", "Amplifier core ctia_amp").
+The rest of the pixel, the column buffer and the bias DAC follow, and `signoff/pending` lists every
+part and specification row that is not built or not met yet.
 
 ## Prerequisites
 
@@ -48,7 +49,7 @@ Narrower targets remake one step and never start the sign-off:
 | `make schematic` | `build/xschem/ctia_amp.sch` and its symbol from the sizes, and `build/netlist/ctia_amp.spice` from them through xschem |
 | `make benches` | `build/benches/*.sp` from `templates/*.sp.j2` and the sizes |
 | `make layout` | device cells in `build/devices/` and `build/gds/ctia_amp.gds`, both from the sizes |
-| `make check` | the guard-ring continuity check on the built layout |
+| `make check` | the guard-ring continuity check on the built layout, and the prediction check of the built sizes against ngspice at every corner |
 | `make refresh` | copies `build/tables/` over the committed `tables/`, and the generated schematic and symbol over `xschem/`; no other target writes them |
 
 The sign-off compares the committed schematic and symbol with the ones just built, so a change of
@@ -57,7 +58,9 @@ the design intent must be followed by `make refresh` and a commit of `xschem/`.
 The steps can also be run alone from the project's root, for example
 `build/venv/bin/python -m akin_sizer.cli sweep --workers 2` (tables into `tables/`),
 `... fit` (eta and the check), `... compare tables build/tables`, `... size design/pixel.toml`,
-`... schematic build/sizes/pixel.json` and `... benches build/sizes/pixel.json`.
+`... schematic build/sizes/pixel.json`, `... benches build/sizes/pixel.json` and
+`... check-prediction build/sizes/pixel.json` (the sizer's gm, gm/ID, gain and current against
+ngspice, described in "Sizer", section "Prediction check").
 Always call the package this way from the project's root: the editable install maps `akin_sizer`
 to the checkout it was made from, so the `akin-sizer` console script run in another copy of the
 project loads that checkout's code.
