@@ -231,8 +231,7 @@ def worst(lines: list[Line], quantity: Quantity) -> Line:
     chosen = [line for line in lines if line.quantity == quantity]
     if not chosen:
         raise PredictionError(f"no {quantity.label} lines")
-    order = {id(line): index for index, line in enumerate(chosen)}
-    return max(chosen, key=lambda line: (abs(line.error), -order[id(line)]))
+    return max(enumerate(chosen), key=lambda pair: (abs(pair[1].error), -pair[0]))[1]
 
 
 def report(lines: list[Line]) -> tuple[list[str], bool]:

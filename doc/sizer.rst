@@ -241,8 +241,8 @@ runs it on the clean build before the sign-off, and a miss fails the target.
 
 The gm/ID line cannot be cancelled by any choice of current, and it is computed by the
 ``physics.py`` that the check loaded, whose path the check prints. A corner with no prediction or
-no result, an ngspice error and a line that cannot be read fail the check. The run in ``make test``
-on the clean build read:
+no result, an ngspice error and a line that cannot be read fail the check. The run of
+``make test`` in ``.ci/run`` on a fresh clone read:
 
 .. list-table::
    :header-rows: 1
