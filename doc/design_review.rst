@@ -276,10 +276,11 @@ Findings of the review of the sizer, writer, prediction and pixel work orders
        ``signoff/pixel.toml``.
      - ``akin_sizer/ngspice.py``, used by the sweep and by ``akin_sizer/prediction.py``, and
        ``test_run_folder_has_the_kit_settings`` in ``tests/test_sweep.py``.
-       ``test_second_simulation_at_tt`` in ``tests/test_sizer.py`` runs the sized amplifier and
-       its bias network at tt through the same runner, finds ``gmin=1e-15`` in the deck and hsa
-       in the run folder, and holds the gain within 3 dB and M1's gm within 20 % of the sizer's
-       prediction. ``check-prediction`` runs the same deck at every corner in ``make test``.
+       ``check-prediction`` runs the sized amplifier and its bias network through the same
+       runner at every corner in ``make test``, and
+       ``test_runs_have_the_kit_settings_and_the_signoff_options`` in
+       ``tests/test_prediction.py`` finds hsa in each of its run folders and ``gmin=1e-15`` in
+       each deck.
    * - R20
      - A test comparing the generated schematic with the committed one ran after the build had
        overwritten the committed file.

@@ -212,11 +212,16 @@ def run_check(root, sizes_path, runs):
 
 
 @pytest.fixture(scope="module")
-def clean_check(repo, tmp_path_factory):
-    result = run_check(repo, repo / "build" / "sizes" / "pixel.json",
-                       tmp_path_factory.mktemp("runs"))
+def clean_runs(repo, tmp_path_factory):
+    runs = tmp_path_factory.mktemp("runs")
+    result = run_check(repo, repo / "build" / "sizes" / "pixel.json", runs)
     assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
+    return result.stdout, runs
+
+
+@pytest.fixture(scope="module")
+def clean_check(clean_runs):
+    return clean_runs[0]
 
 
 def rows(text: str) -> dict[tuple[str, str], tuple[float, float, float]]:
@@ -230,6 +235,14 @@ def test_clean_build_passes_at_every_corner(clean_check, repo):
     assert {corner for corner, _ in table} == {"tt", "ss_hot", "ff_cold"}
     assert f"physics.py loaded from {repo / 'akin_sizer' / 'physics.py'}" in clean_check
     assert clean_check.rstrip().endswith("prediction: pass")
+
+
+def test_runs_have_the_kit_settings_and_the_signoff_options(clean_runs):
+    folders = sorted(path.parent for path in clean_runs[1].glob("worker*/*/run.sp"))
+    assert sorted(folder.name for folder in folders) == ["ff_cold", "ss_hot", "tt"]
+    for folder in folders:
+        assert "set ngbehavior=hsa" in (folder / ".spiceinit").read_text()
+        assert ".option seed=1 gmin=1e-15" in (folder / "run.sp").read_text()
 
 
 def test_gm_prediction_by_hand_at_tt(clean_check, repo):

@@ -6,10 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from akin_sizer import physics, prediction, sizer
+from akin_sizer import physics, sizer
 from akin_sizer.cli import main
 from akin_sizer.corners import read_corners
-from akin_sizer.ngspice import spice_options
 from akin_sizer.tables import TableError, load_tables, read_eta
 
 INTENT = Path("design/pixel.toml")
@@ -224,16 +223,6 @@ def test_fingers_on_the_grid_and_in_the_tables_bin(sized):
         assert 1.0 <= finger < 3.0
         assert abs(finger / 0.005 - round(finger / 0.005)) < 1e-6
         assert 0.5 <= device["l_um"] <= 8.0
-
-
-def test_second_simulation_at_tt(sized, corners, tmp_path, monkeypatch_session):
-    tt = next(corner for corner in corners if corner.name == "tt")
-    simulated = prediction.simulate(sized, tt, tmp_path, spice_options())
-    predicted = sized["corners"]["tt"]
-    assert abs(simulated["gain_db"] - predicted["gain_db"]) <= 3
-    assert simulated["gm1_s"] == pytest.approx(predicted["gm1_s"], rel=0.2)
-    assert "set ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text()
-    assert "gmin=1e-15" in (tmp_path / "run.sp").read_text()
 
 
 # targets that cannot be met
