@@ -19,30 +19,26 @@ class PredictionError(Exception):
     pass
 
 
-def netlist(sizes: dict) -> str:
-    """The amplifier and its bias network as subcircuits, each unit its own instance."""
+def groups(sizes: dict) -> dict[str, list]:
+    """The amplifier's and the bias network's devices, checked."""
     try:
-        groups = {"ctia_amp": sizes["amplifier"], "ctia_bias": sizes["bias"]["devices"]}
+        entries = {"ctia_amp": sizes["amplifier"], "ctia_bias": sizes["bias"]["devices"]}
     except (KeyError, TypeError):
         raise PredictionError("the sizes hold no amplifier or bias devices") from None
-    texts = []
-    for name, entries in groups.items():
-        try:
-            devices = [device_entry(name, entry) for entry in entries]
-        except SizesError as error:
-            raise PredictionError(str(error)) from None
-        texts.append(subcircuit(name, PORTS[name], devices))
-    return "\n".join(texts)
+    for name, group in entries.items():
+        if not isinstance(group, list):
+            raise PredictionError(f"the sizes' {name} devices are not a list")
+    try:
+        return {name: [device_entry(name, entry) for entry in group]
+                for name, group in entries.items()}
+    except SizesError as error:
+        raise PredictionError(str(error)) from None
 
 
-def input_device(sizes: dict):
-    for entry in sizes.get("amplifier", []):
-        if isinstance(entry, dict) and entry.get("name") == "M1":
-            try:
-                return device_entry("ctia_amp", entry)
-            except SizesError as error:
-                raise PredictionError(str(error)) from None
-    raise PredictionError("the sizes hold no M1")
+def netlist(sizes: dict) -> str:
+    """The amplifier and its bias network as subcircuits, each unit its own instance."""
+    return "\n".join(subcircuit(name, PORTS[name], devices)
+                     for name, devices in groups(sizes).items())
 
 
 def openloop_body(sizes: dict) -> str:
@@ -68,7 +64,9 @@ def openloop_body(sizes: dict) -> str:
 def openloop_control(sizes: dict) -> str:
     """M1's gm and drain current summed over its units, the core's own supply current and the
     gain at the gate."""
-    m1 = input_device(sizes)
+    m1 = next((device for device in groups(sizes)["ctia_amp"] if device.name == "M1"), None)
+    if m1 is None:
+        raise PredictionError("the sizes hold no M1")
     probes = [f"@m.xdut.{line.split()[0].lower()}.msky130_fd_pr__{m1.model}"
               for line in instances(m1)]
     return "\n".join([

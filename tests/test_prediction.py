@@ -47,6 +47,13 @@ def test_sizes_without_bias_fail():
         prediction.netlist({"amplifier": []})
 
 
+def test_devices_that_are_no_list_fail():
+    broken = sizes()
+    broken["amplifier"] = broken["amplifier"][0]
+    with pytest.raises(prediction.PredictionError, match="ctia_amp devices are not a list"):
+        prediction.netlist(broken)
+
+
 def test_m1_read_over_every_unit():
     data = sizes()
     data["amplifier"].append({"name": "M1", "model": "nfet_g5v0d10v5", "w_um": 14.1,
