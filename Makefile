@@ -13,6 +13,7 @@ WORKERS ?= $(shell nproc)
 
 CELL := ctia_amp
 NETLIST := $(BUILD)/netlist/$(CELL).spice
+PIXEL_NETLIST := $(BUILD)/netlist/pixel.spice
 DEVICES := $(BUILD)/devices
 GDS := $(BUILD)/gds/$(CELL).gds
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -58,8 +59,10 @@ $(SIZES): design/pixel.toml signoff/pixel.limits.toml $(wildcard tables/*.csv) $
 # schematic and netlist from the sizes; the committed xschem/ copy is refreshed only by hand
 SCHEMATICS := $(BUILD)/xschem
 SCHEMATIC := $(SCHEMATICS)/$(CELL).sch
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+          --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory'
 
-schematic: $(NETLIST)
+schematic: $(NETLIST) $(PIXEL_NETLIST)
 
 $(SCHEMATIC): $(SIZES) $(addprefix akin_sizer/,schematic.py sizes.py cli.py) | $(STAMP)
 	$(RUN) -m akin_sizer.cli schematic $(SIZES) --output $(SCHEMATICS)
@@ -67,20 +70,25 @@ $(SCHEMATIC): $(SIZES) $(addprefix akin_sizer/,schematic.py sizes.py cli.py) | $
 # xschem needs HOME/.xschem, and undo kept in memory, when several runs start together
 $(NETLIST): $(SCHEMATIC)
 	mkdir -p $(HOME)/.xschem $(dir $@)
-	cd $(SCHEMATICS) && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' \
-	    -o $(abspath $(dir $@)) $(CELL).sch
+	cd $(SCHEMATICS) && $(XSCHEM) -o $(abspath $(dir $@)) $(CELL).sch
 	test -s $@
+
+# the drawn pixel is netlisted beside the generated amplifier, whose symbol it places
+$(PIXEL_NETLIST): xschem/pixel.sch xschem/pixel.sym $(SCHEMATIC)
+	mkdir -p $(HOME)/.xschem $(dir $@)
+	cp xschem/pixel.sch xschem/pixel.sym $(SCHEMATICS)/
+	cd $(SCHEMATICS) && $(XSCHEM) -o $(abspath $(dir $@)) pixel.sch
+	grep -q '^.subckt ctia_amp ' $@
 
 # testbenches from the templates, with the sizer's bias network
 BENCHES := $(BUILD)/benches
 
 benches: $(BENCHES)/.rendered
 
-$(BENCHES)/.rendered: $(SIZES) $(wildcard templates/*.sp.j2) signoff/pixel.toml \
+$(BENCHES)/.rendered: $(SIZES) $(PIXEL_NETLIST) $(wildcard templates/*.sp.j2) signoff/pixel.toml \
                       $(addprefix akin_sizer/,benches.py netlist.py sizes.py ngspice.py cli.py) \
                       | $(STAMP)
-	$(RUN) -m akin_sizer.cli benches $(SIZES) --output $(BENCHES)
+	$(RUN) -m akin_sizer.cli benches $(SIZES) --pixel $(PIXEL_NETLIST) --output $(BENCHES)
 	touch $@
 
 layout: $(GDS)

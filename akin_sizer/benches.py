@@ -1,13 +1,30 @@
 import os
+import re
 import traceback
 from pathlib import Path
 
 import jinja2
 
-from .netlist import subcircuit
+from .netlist import NetlistError, read_subcircuit, subcircuit
 from .sizes import BIAS_PORTS, Sizes
 
 SUFFIX = ".sp.j2"
+
+# integration ramps: 1.5 V in about 100 us at typical capacitance, run to 2 V of travel
+RAMP_V = 1.5
+RAMP_US = 100
+TRAVEL_V = 2.0
+RELEASE_US = 5
+WINDOW_US = 5
+STEP_US = 0.2
+
+# the stop time allows this much device and wiring capacitance beyond the drawn capacitors
+WIRING = 1.1
+
+FEEDBACK = {"high": ("CF1", "CF2"), "low": ("CF1",)}
+MIM_PARAMETERS = "libs.tech/combined/continuous/parameters_cap_{corner}.spice"
+MIM_PARAMETER = re.compile(r"^\.param\s+sw_cap_mim_(ca|dw)\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*"
+                           r"corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}", re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -25,8 +42,58 @@ def _where(path: Path | str, line: int | None) -> str:
     return f"{path} line {line}" if line else str(path)
 
 
-def render(sizes: Sizes, templates: Path, output: Path, options: str) -> list[Path]:
-    """Every templates/NAME.sp.j2 as output/NAME.sp, filled from the sizes."""
+def mim_parameters(kit: Path, corner: str) -> tuple[float, float]:
+    """Capacitance per area (F/um2) and growth of each side (um) of cap_mim_m3_1 at a kit corner,
+    with corner_factor 1 as the kit's library sections set it."""
+    path = Path(kit) / MIM_PARAMETERS.format(corner=corner)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    found = {}
+    for match in MIM_PARAMETER.finditer(text):
+        try:
+            found[match[1]] = float(match[2]) + float(match[3])
+        except ValueError:
+            raise BenchError(f"{path}: sw_cap_mim_{match[1]} is not a number") from None
+    for key in ("ca", "dw"):
+        if key not in found:
+            raise BenchError(f"{path}: no sw_cap_mim_{key} of the form {{a+corner_factor*b}}")
+    if found["ca"] <= 0:
+        raise BenchError(f"{path}: sw_cap_mim_ca is {found['ca']:g}, not positive")
+    return found["ca"], found["dw"] * 1e6
+
+
+def feedback_ff(pixel: Path, kit: Path, corner: str) -> dict[str, float]:
+    """The drawn feedback capacitance of each gain mode at a kit corner, in fF."""
+    area, growth = mim_parameters(kit, corner)
+    try:
+        cell = read_subcircuit(pixel, "pixel")
+        sizes = {name: (cell.device(name).size("w"), cell.device(name).size("l"))
+                 for names in FEEDBACK.values() for name in names}
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
+    return {mode: sum(area * (sizes[name][0] + growth) * (sizes[name][1] + growth) * 1e15
+                      for name in names)
+            for mode, names in FEEDBACK.items()}
+
+
+def ramp_timing(pixel: Path, kit: Path) -> dict[str, float]:
+    """Detector currents for 1.5 V in 100 us at typical capacitance, and a stop time that lets
+    the slower mode travel 2 V at the cap-high corner."""
+    typical = feedback_ff(pixel, kit, "nom")
+    high = feedback_ff(pixel, kit, "high")
+    timing = {f"current_{mode}_na": RAMP_V * typical[mode] / RAMP_US for mode in FEEDBACK}
+    travel_us = max(TRAVEL_V * high[mode] * WIRING / timing[f"current_{mode}_na"]
+                    for mode in FEEDBACK)
+    timing.update(release_us=RELEASE_US, step_us=STEP_US,
+                  stop_us=round(RELEASE_US + WINDOW_US + travel_us))
+    return timing
+
+
+def render(sizes: Sizes, templates: Path, output: Path, options: str,
+           ramp: dict[str, float]) -> list[Path]:
+    """Every templates/NAME.sp.j2 as output/NAME.sp, filled from the sizes and the ramp timing."""
     templates, output = Path(templates), Path(output)
     if not templates.is_dir():
         raise BenchError(f"no template folder {templates}")
@@ -40,6 +107,7 @@ def render(sizes: Sizes, templates: Path, output: Path, options: str) -> list[Pa
     context = {"reference_na": sizes.reference_na,
                "bias": subcircuit("ctia_bias", BIAS_PORTS, sizes.bias),
                "options": options,
+               "ramp": ramp,
                "sizes": sizes}
 
     # render every deck before writing any, so that one bad template leaves no mixed set

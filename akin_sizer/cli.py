@@ -86,8 +86,9 @@ def run_schematic(arguments: argparse.Namespace) -> int:
 
 def run_benches(arguments: argparse.Namespace) -> int:
     options = ngspice.spice_options(arguments.config)
+    ramp = benches.ramp_timing(arguments.pixel, ngspice.kit_root())
     for path in benches.render(read_sizes(arguments.sizes), arguments.templates,
-                               arguments.output, options):
+                               arguments.output, options, ramp):
         print(f"benches: wrote {path}")
     return 0
 
@@ -148,6 +149,8 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("sizes", type=Path, nargs="?", default=SIZES)
     command.add_argument("--templates", type=Path, default=Path("templates"))
     command.add_argument("--output", type=Path, default=Path("build/benches"))
+    command.add_argument("--pixel", type=Path, default=Path("build/netlist/pixel.spice"),
+                         help="pixel netlist, whose capacitors set the ramp timing")
     command.add_argument("--config", type=Path, default=ngspice.CONFIG)
     command.set_defaults(run=run_benches)
 

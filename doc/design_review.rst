@@ -26,7 +26,8 @@ Findings of the first review
      - CH's bottom plate on ``vhb``, raised by about 1 V after sampling, and a PMOS row select
        on the follower's drain side. A ``readout`` bench with an nfet column sink and the rows
        ``col_low_v`` (at least 0.2 V) and ``col_span_v`` (at least 1.05 V).
-     - Not built yet. The pixel and its ``readout`` bench come with the pixel schematic.
+     - The follower, CH on ``vhb`` and the PMOS row select are in the pixel schematic (see "CTIA
+       pixel", section "Devices"). The ``readout`` bench and its rows are not built yet.
    * - R2
      - With ``rselb`` off an ideal column sink pulls ``col`` below ground and draws about 1 uA
        from ``vdd`` through the follower, and a shared bias supply adds 10 nA to 30 nA, so the
@@ -37,8 +38,11 @@ Findings of the first review
        column load is placed except in the ``readout`` bench.
      - The sign-off run of ``make test`` (``signoff run signoff/pixel.toml``), bench
        ``amp_openloop``, row ``core_current``, at tt, ss_hot and ff_cold on the extracted
-       netlist. The core reads 8.00 nA at every corner against the 8 nA design value. The
-       pixel's ``openloop`` bench is not built yet.
+       netlist (7.29, 7.40 and 7.12 nA). On the pixel, bench ``openloop`` of the same run, row ``amp_current`` on the
+       schematic, with the pixel's own ``vdd`` source, the bias network on another and no column
+       load: 7.30, 7.40 and 7.13 nA at tt, ss_hot and ff_cold against the design value of
+       7.69 nA. ``tests/test_pixel_benches.py`` holds the tt figure within 20 % of the design
+       value.
    * - R3
      - ngspice's default gmin of 1e-12 S across every BSIM4 junction drifts ``out`` by about
        0.13 mV/us in 10 fF mode, so dark settling reads about 44 us against 20 us.
@@ -56,26 +60,36 @@ Findings of the first review
      - The sign-off run of ``make test``, bench ``amp_openloop``, which reads the core gain at
        the gate and repeats the reading with the servo corner moved from 1 mHz to 1 uHz. Row
        ``core_servo_shift`` holds the change under 0.1 dB (at most 2.3e-5 dB on the extracted
-       netlist).
+       netlist). The pixel's ``openloop`` bench reads its gain the same way and prints
+       ``servo_shift_db`` (at most 4.4e-5 dB on the schematic in the same run), and
+       ``tests/test_pixel_benches.py`` holds it under 0.1 dB at tt. The pixel's gain row has no
+       servo-shift row of its own until the layout exists, because a new pixel row would fail on
+       the missing layout.
    * - R5
      - The ramp window ends at 1.5 V of travel, so ``swing_v`` can never exceed 1.5 V and the
        capacity rows are out of reach by construction.
      - blocks sign-off
      - Ramps run to 2 V of travel or to saturation, and ``swing_v`` is taken over the whole ramp
        with interpolated end points.
-     - Not built yet. The ``ramp`` bench and its unit test come with the pixel benches.
+     - ``tests/test_measure.py``: synthetic ramps linear to 1.8 V and bending at 1.4 V give
+       1.8 V and 1.4 V. The pixel's ``ramp`` bench runs until ``out`` has travelled 2 V at the
+       cap-high corner, and the sign-off run of ``make test`` reads a swing of 2.65, 2.32 and
+       2.60 V at tt, ss_hot and ff_cold on the schematic.
    * - R6
      - The inverting amplifier moves ``in`` down, so ``vdet_move_mv`` printed as a difference is
        negative and fails a lone maximum on a healthy pixel.
      - blocks sign-off
      - ``vdet_move_mv`` is the span of ``in``, and currents are printed positive.
-     - Not built yet. Comes with the ``ramp`` bench.
+     - ``tests/test_measure.py``: a window where ``in`` falls 12 mV and one where it rises 12 mV
+       both give 12 mV. The sign-off run of ``make test`` reads 0.34, 1.29 and 0.13 mV on the
+       schematic, each positive.
    * - R7
      - In 10 fF mode CF2's top plate floats. After an overexposed frame MG drains it, and after
        reset it leaks about 0.4 nA back into ``in``, about 0.58 V of dark drift.
      - breaks a requirement
      - MGN and MGP tie ``gain_node`` to ``out`` in 10 fF mode.
-     - Not built yet. Comes with the pixel and its ``reset`` bench.
+     - MGN and MGP are in the pixel schematic. The ``reset`` bench that shows the fix is not
+       built yet.
    * - R8
      - A doubled mirror ratio gives about 19.3 nA from a 10 nA design, under the 20 nA limit,
        and a sizer that rescales the reference by the ratio cancels the fault.

@@ -2,12 +2,93 @@ CTIA pixel
 ==========
 
 The pixel integrates the detector current on a feedback capacitor around ``ctia_amp``, samples
-``out`` onto a hold capacitor and drives the column through a source follower. Only the amplifier
-core is built so far (see ``ctia_amp.rst``). The rest of the pixel, its layout and its benches are
-on the pending list, and this page holds the operating rules that they must meet.
+``out`` onto a hold capacitor and drives the column through a source follower. The detector current
+is drawn out of ``in``, so ``out`` starts at the reset level (M1's gate-source voltage, 0.34 V to
+0.55 V over the corners) and ramps upward. CF1 is always in the loop. In 110 fF mode MG adds CF2.
+In 10 fF mode MG is open and MGN and MGP tie ``gain_node`` to ``out``, so CF2 holds no charge and
+its plate cannot float.
+
+The schematic ``xschem/pixel.sch`` and its symbol ``xschem/pixel.sym`` are drawn by hand around the
+generated amplifier (see "Amplifier core ctia_amp"). The amplifier is sized by the sizer, and the
+switches, capacitors and follower below are sized in the schematic. ``make schematic`` netlists the
+pixel beside the generated amplifier into ``build/netlist/pixel.spice``, which holds both
+subcircuits. The layout is not drawn yet, so the sign-off holds the pixel's rows on the schematic.
+
+Devices
+-------
+
+A MIM capacitor's value is ca (W + dw) (L + dw), with the kit's ca of 2 fF/um2 and dw of 0.15 um at
+the typical corner. At the cap-high corner these are 2.23 fF/um2 and 0.245 um, so CF1 and CF2 read
+12.1 fF and 126.6 fF together, and at the cap-low corner 1.78 fF/um2 and 0.055 um (8.2 fF and
+94.7 fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W / L (um)
+     - Connection
+     - Role
+   * - x1
+     - ``ctia_amp``
+     - sized by the sizer
+     - ``in`` to ``out``, biased by ``vbp``, ``vbpc``, ``vbnc``
+     - amplifier core
+   * - CF1
+     - cap_mim_m3_1
+     - 2.085 / 2.085 (9.99 fF)
+     - top plate ``in``, bottom plate ``out``
+     - feedback capacitor, always connected
+   * - CF2
+     - cap_mim_m3_1
+     - 6.92 / 6.92 (99.97 fF)
+     - top plate ``gain_node``, bottom plate ``out``
+     - added in 110 fF mode
+   * - MG
+     - nfet_g5v0d10v5
+     - 0.42 / 0.5
+     - ``in`` to ``gain_node``, gate ``gsel``
+     - gain switch
+   * - MGN, MGP
+     - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - 0.42 / 0.5 each
+     - ``gain_node`` to ``out``, gates ``gselb`` and ``gsel``
+     - shorts CF2 in 10 fF mode
+   * - MR
+     - nfet_g5v0d10v5
+     - 0.42 / 0.5
+     - ``in`` to ``out``, gate ``rst``
+     - reset switch
+   * - MSN, MSP
+     - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - 0.42 / 0.5 each
+     - ``out`` to ``hold``, gates ``sh`` and ``shb``
+     - sample switch
+   * - CH
+     - cap_mim_m3_1
+     - 3.01 / 3.01 (19.97 fF)
+     - top plate ``hold``, bottom plate ``vhb``
+     - hold capacitor
+   * - MF
+     - nfet_g5v0d10v5
+     - 2 / 1
+     - gate ``hold``, source ``col``, drain ``follower_drain``
+     - source follower
+   * - MRS
+     - pfet_g5v0d10v5
+     - 1 / 0.5
+     - ``vdd`` to ``follower_drain``, gate ``rselb``
+     - row select
+
+Every nfet has its body on ``vss`` and every pfet on ``vdd``. MR and MG stay at minimum width,
+because their junctions on ``in`` set the dark drift. The internal nets ``out``, ``hold`` and
+``gain_node`` are labelled, so that the benches can probe them.
 
 Ports
 -----
+
+The ports are in this order in the subcircuit and the symbol.
 
 .. list-table::
    :header-rows: 1
@@ -36,6 +117,166 @@ Ports
    * - ``col``
      - analog out
      - column line, driven through the follower while ``rselb`` is low
+
+Testbenches
+-----------
+
+``make benches`` renders ``templates/openloop.sp.j2`` and ``templates/ramp.sp.j2`` into
+``build/benches/``. Each bench feeds the pixel's ``vdd`` from its own source and the sizer's bias
+network, with its ideal reference current, from another. The detector is an ideal current source
+from ``in`` to a detector common node at ground, with 100 fF across it. No column load is placed,
+``rselb`` is high and ``sh`` is low. The sources, the detector, the servo and the bias network are
+bench elements and not part of the pixel.
+
+``openloop`` runs in 110 fF mode with ``rst`` low and a dark detector. A servo, clamped to the
+supply, sets ``in`` through 1 Gohm so that ``out`` is 1.65 V. The clamp is needed, because the
+unclamped servo also finds a state with ``in`` below ground, in which the open reset and gain
+switches pull ``out`` down. The bench prints ``amp_current_na`` (the current of the pixel's
+``vdd`` source), ``vdet_mv`` (``in`` against the detector common node), ``out_v`` and
+``gain_db``, which is v(out)/v(in) at 1 Hz, read at M1's gate because the servo still closes the
+loop there. ``servo_shift_db`` is the change of that reading with the servo corner moved from
+1 mHz to 1 uHz.
+
+``ramp`` runs one pixel in each mode in the same transient. Both are held in reset for 5 us and
+then released. The detector currents give 1.5 V in 100 us on the drawn capacitance at the typical
+corner (1.649 nA in 110 fF mode and 0.150 nA in 10 fF mode). The stop time lets the slower mode
+travel 2 V at the cap-high corner with 10 % more capacitance than drawn, which gives 188 us, so at
+the other corners the ramps run on into saturation. ``benches.ramp_timing`` computes the currents
+and the stop time from the capacitors of the pixel netlist and the kit's MIM parameters. The deck
+writes ``time``, ``out``, ``in``, ``rst`` and the detector current of each mode with ``wrdata``
+into ``ramp_high.txt`` and ``ramp_low.txt``, and ``python3 -m akin_sizer.measure ramp`` prints the
+figures from them.
+
+The ramp window starts 5 us after the release (t0) and ends where ``out`` has risen 1.5 V from
+its level at t0, interpolated between samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``inl_pct``
+     - largest distance of ``out`` from the line through the window's end points, in percent of
+       1.5 V
+   * - ``vdet_move_mv``
+     - span of ``in`` (largest minus smallest) over the window
+   * - ``swing_v``
+     - largest rise of ``out`` from t0, over the whole ramp, whose own end-point nonlinearity
+       stays at or under 1 % of that rise; the end is interpolated where the nonlinearity
+       crosses 1 %
+   * - ``capacitance_high_ff``, ``capacitance_low_ff``
+     - mean detector current over the least-squares slope of ``out`` in the window
+   * - ``capacity_hi_ke``, ``capacity_lo_ke``
+     - effective capacitance times the mode's swing, over q, in thousands of electrons
+
+The figures without a suffix are those of 110 fF mode. The 10 fF mode prints the same set as
+``swing_low_v``, ``inl_low_pct``, ``vdet_move_low_mv`` and ``capacitance_low_ff``.
+
+Results on the schematic
+------------------------
+
+The figures below come from the sign-off run of ``make test`` (``signoff run
+signoff/pixel.toml``), on the schematic netlist, as printed in its ``spec/values.csv``. The
+detector-bias sigma is taken over 30 fixed-seed mismatch samples at tt, in which every kit device
+of the deck draws its own mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Least margin
+   * - ``amp_current`` (nA)
+     - at most 20
+     - 7.30
+     - 7.40
+     - 7.13
+     - 12.60 at ss_hot
+   * - ``gain`` (dB)
+     - at least 60
+     - 81.96
+     - 81.81
+     - 82.06
+     - 21.81 at ss_hot
+   * - ``swing`` (V)
+     - at least 1.5
+     - 2.65
+     - 2.32
+     - 2.60
+     - 0.82 at ss_hot
+   * - ``inl`` (%)
+     - at most 1
+     - 0.045
+     - 0.146
+     - 0.015
+     - 0.854 at ss_hot
+   * - ``detector_move`` (mV)
+     - at most 10
+     - 0.34
+     - 1.29
+     - 0.13
+     - 8.71 at ss_hot
+   * - ``amp_current_stretch`` (nA), stretch
+     - at most 8.5
+     - 7.30
+     - 7.40
+     - 7.13
+     - 1.10 at ss_hot
+   * - ``capacity_low`` (ke-), stretch
+     - 99 to 121
+     - 147.7
+     - 167.1
+     - 114.3
+     - missed at tt and ss_hot
+   * - ``capacity_high`` (ke-), stretch
+     - 1107 to 1353
+     - 1820
+     - 1834
+     - 1538
+     - missed at every corner
+   * - ``detector_bias_sigma`` (mV), stretch
+     - at most 5
+     - 6.77
+     -
+     -
+     - missed by 1.77
+
+The swing ends where the ramp ends at tt (``out`` at 3.16 V) and at ss_hot (2.72 V, still
+linear), and where ``out`` saturates near 3.25 V at ff_cold. The pixel's linear swing is therefore
+at least 2.3 V, larger than the reference design's, so both capacity rows, which hold the reference
+design's 0.11 Me- and 1.23 Me- within 10 %, are missed from above. At the cap corners the MIM
+capacitance itself moves by 15 % to 21 %, beyond the rows' 10 %. The stretch rows gate nothing and
+stay printed as missed.
+
+The open-loop gain on the schematic lies within 0.3 dB of the sizer's prediction at every corner,
+and the current 3 % to 5 % below the design value of 7.69 nA (13 diode units), as M4 loses current
+to its low drain voltage.
+
+Detector-bias mismatch
+----------------------
+
+The sizer predicts the detector-bias sigma from M1's threshold mismatch (3.09 mV), M4's current
+mismatch referred to ``in`` (3.93 mV) and the reference diode's (1.09 mV), together 5.11 mV. The
+30 samples of the sign-off read 6.77 mV. A sigma from 30 samples carries about 13 % of sampling
+error, so the same bench was run with 300 samples outside CI (``signoff sim signoff/pixel.toml
+openloop --schematic --samples 300``), which read 5.63 mV, 10 % above the prediction. In these
+samples the bench's bias network draws its own mismatch, while on the chip one bias network serves
+the whole array and its error is common to every pixel. The row is judged as measured.
+
+Ramp slope by hand
+------------------
+
+The effective capacitance is CF plus the finite-gain term (CF + Cdet)/A. At tt, with the drawn
+109.96 fF and 9.99 fF, the 100 fF detector and the sizer's 81.7 dB, this gives 109.98 fF and
+10.00 fF, where the ramp bench reads 109.98 fF and 10.01 fF. ``tests/test_pixel_benches.py`` runs
+both benches at tt through the project's own ngspice runner and holds the measured capacitance,
+and the slope of ``out`` between two points 50 us apart, within 0.5 % of the hand figure in each
+mode. A swapped mode or a factor of 2 in the capacitance fails it. The same test holds the
+``openloop`` current within 20 % of the design value, ``out`` at 1.65 V and the servo shift under
+0.1 dB at tt.
 
 Sampling
 --------

@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from akin_sizer.benches import BenchError, render
+from akin_sizer.benches import BenchError, feedback_ff, mim_parameters, ramp_timing, render
 from akin_sizer.netlist import read_subcircuit
-from akin_sizer.ngspice import spice_options
+from akin_sizer.ngspice import kit_root, spice_options
 from akin_sizer.sizes import Sizes, SizesError, read_sizes
 
 
@@ -14,9 +14,20 @@ def sizes(repo: Path) -> Sizes:
     return read_sizes(repo / "build/sizes/pixel.json")
 
 
-def test_openloop_deck_from_the_sizes(repo: Path, sizes: Sizes, tmp_path: Path):
+@pytest.fixture(scope="module")
+def pixel(repo: Path) -> Path:
+    # netlisted by make schematic
+    return repo / "build/netlist/pixel.spice"
+
+
+@pytest.fixture(scope="module")
+def ramp(pixel: Path) -> dict:
+    return ramp_timing(pixel, kit_root())
+
+
+def test_openloop_deck_from_the_sizes(repo: Path, sizes: Sizes, ramp: dict, tmp_path: Path):
     options = spice_options(repo / "signoff/pixel.toml")
-    written = render(sizes, repo / "templates", tmp_path, options)
+    written = render(sizes, repo / "templates", tmp_path, options, ramp)
     deck = tmp_path / "amp_openloop.sp"
     assert deck in written and written == sorted(written)
 
@@ -40,7 +51,7 @@ def test_undefined_value_names_template_and_value(sizes: Sizes, tmp_path: Path):
     (templates / "bad.sp.j2").write_text("bad bench\nVdd vdd 0 {{ supply_v }}\n.end\n")
     output = tmp_path / "out"
     with pytest.raises(BenchError, match=r"bad\.sp\.j2 line 2: 'supply_v' is undefined"):
-        render(sizes, templates, output, "")
+        render(sizes, templates, output, "", {})
     assert not (output / "bad.sp").exists()
 
 
@@ -54,4 +65,80 @@ def test_bias_without_pb_fails(edited_sizes):
 
 def test_folder_without_templates_fails(sizes: Sizes, tmp_path: Path):
     with pytest.raises(BenchError, match=r"holds no \*\.sp\.j2 templates"):
-        render(sizes, tmp_path, tmp_path / "out", "")
+        render(sizes, tmp_path, tmp_path / "out", "", {})
+
+
+def test_pixel_decks_place_the_pixel_with_the_ramp_currents(repo: Path, sizes: Sizes, ramp: dict,
+                                                            tmp_path: Path):
+    render(sizes, repo / "templates", tmp_path, "", ramp)
+    openloop = (tmp_path / "openloop.sp").read_text()
+    assert "Xdut in vdd vss vbp vbpc vbnc rst gsel gselb sh shb vhb rselb col pixel" in openloop
+
+    lines = (tmp_path / "ramp.sp").read_text().splitlines()
+    assert f"Ihigh inhigh sensehigh {ramp['current_high_na']:.6g}n" in lines
+    assert f"Ilow inlow senselow {ramp['current_low_na']:.6g}n" in lines
+    assert f"tran 0.2u {ramp['stop_us']}u 0 0.2u" in lines
+    # 110 fF mode has gsel high, 10 fF mode gselb
+    assert "Xhigh inhigh vdd vss vbp vbpc vbnc rst on 0 0 on 0 on colhigh pixel" in lines
+    assert "Xlow inlow vdd vss vbp vbpc vbnc rst 0 on 0 on 0 on collow pixel" in lines
+
+
+def test_feedback_capacitance_by_hand(pixel: Path):
+    # cap_mim_m3_1: C = ca (W + dw) (L + dw), CF1 2.085 um and CF2 6.92 um square;
+    # typical ca 2 fF/um2 and dw 0.15 um, cap-high 2.23 fF/um2 and 0.245 um
+    typical = feedback_ff(pixel, kit_root(), "nom")
+    high = feedback_ff(pixel, kit_root(), "high")
+    assert typical["low"] == pytest.approx(2.0 * 2.235 ** 2, rel=1e-6)
+    assert typical["high"] == pytest.approx(2.0 * (2.235 ** 2 + 7.07 ** 2), rel=1e-6)
+    assert high["low"] == pytest.approx(2.23 * 2.33 ** 2, rel=1e-6)
+    assert high["high"] == pytest.approx(2.23 * (2.33 ** 2 + 7.165 ** 2), rel=1e-6)
+
+
+def test_ramp_timing_by_hand(ramp: dict):
+    # 1.5 V in 100 us on 109.96 fF and 9.99 fF; the 10 fF mode at cap-high, with 10 % more
+    # capacitance, is the slower to travel 2 V
+    assert ramp["current_high_na"] == pytest.approx(1.5 * 109.96025 / 100, rel=1e-6)
+    assert ramp["current_low_na"] == pytest.approx(1.5 * 9.99045 / 100, rel=1e-6)
+    travel = 2.0 * 2.23 * 2.33 ** 2 * 1.1 / (1.5 * 9.99045 / 100)
+    assert travel == pytest.approx(177.7, abs=0.1)
+    assert ramp["stop_us"] == round(5 + 5 + travel)
+
+
+def _kit_with(tmp_path: Path, text: str) -> Path:
+    folder = tmp_path / "nokit" / "libs.tech" / "combined" / "continuous"
+    folder.mkdir(parents=True)
+    (folder / "parameters_cap_high.spice").write_text(text)
+    return tmp_path / "nokit"
+
+
+def test_mim_parameters_read_with_the_corner_factor(tmp_path: Path):
+    kit = _kit_with(tmp_path, ".param sw_cap_mim_ca = {2e-15+corner_factor*3e-16} + x\n"
+                              ".param sw_cap_mim_dw = {1.5e-07+corner_factor*-5e-08} + y\n")
+    area, growth = mim_parameters(kit, "high")
+    assert area == pytest.approx(2.3e-15) and growth == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no sw_cap_mim_ca"),
+    (".param sw_cap_mim_ca = 2e-15\n.param sw_cap_mim_dw = {1.5e-07+corner_factor*0}\n",
+     "no sw_cap_mim_ca"),
+    (".param sw_cap_mim_ca = {2e-15+corner_factor*0}\n", "no sw_cap_mim_dw"),
+    (".param sw_cap_mim_ca = {-2e-15+corner_factor*0}\n"
+     ".param sw_cap_mim_dw = {1.5e-07+corner_factor*0}\n", "not positive"),
+])
+def test_garbled_mim_parameters_fail(tmp_path: Path, text: str, message: str):
+    with pytest.raises(BenchError, match=message):
+        mim_parameters(_kit_with(tmp_path, text), "high")
+
+
+def test_missing_kit_corner_fails(tmp_path: Path):
+    with pytest.raises(BenchError, match="cannot read .*parameters_cap_low.spice"):
+        mim_parameters(_kit_with(tmp_path, ""), "low")
+
+
+def test_pixel_netlist_without_cf2_fails(pixel: Path, tmp_path: Path):
+    edited = tmp_path / "pixel.spice"
+    edited.write_text("\n".join(line for line in pixel.read_text().splitlines()
+                                if not line.startswith("XCF2 ")))
+    with pytest.raises(BenchError, match="no device CF2"):
+        feedback_ff(edited, kit_root(), "nom")

@@ -1,0 +1,346 @@
+import math
+import os
+import sys
+from bisect import bisect_left, bisect_right
+from collections.abc import Callable, Iterator
+from dataclasses import dataclass
+from pathlib import Path
+from typing import NamedTuple
+
+COLUMNS = ("time", "out", "in", "rst", "idet")
+MINIMUM_ROWS = 3
+SETTLE_S = 5e-6
+WINDOW_V = 1.5
+SWING_NONLINEARITY = 0.01
+BISECTIONS = 50
+ROUNDING = 1e-9
+ELECTRON_C = 1.602176634e-19
+
+
+class MeasureError(Exception):
+    pass
+
+
+class Trace(NamedTuple):
+    time: list[float]
+    out: list[float]
+    detector: list[float]
+    reset: list[float]
+    current: list[float]
+
+
+@dataclass(frozen=True)
+class Mode:
+    file: str
+    swing: str
+    nonlinearity: str
+    detector_move: str
+    capacitance: str
+    capacity: str
+
+
+MODES = (Mode("ramp_high.txt", "swing_v", "inl_pct", "vdet_move_mv", "capacitance_high_ff",
+              "capacity_hi_ke"),
+         Mode("ramp_low.txt", "swing_low_v", "inl_low_pct", "vdet_move_low_mv",
+              "capacitance_low_ff", "capacity_lo_ke"))
+
+
+# wrdata files
+
+def read_wrdata(path: Path) -> Trace:
+    """An ngspice wrdata file of time, out, in, rst and idet, written with wr_singlescale and
+    wr_vecnames."""
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        reason = error.strerror if isinstance(error, OSError) else "not text"
+        raise MeasureError(f"{path}: cannot read: {reason}") from None
+    if not any(line.strip() for line in lines):
+        raise MeasureError(f"{path}: empty file")
+
+    names = lines[0].split()
+    if len(names) != len(COLUMNS):
+        raise MeasureError(f"{path} line 1: {len(names)} vector names where "
+                           f"{len(COLUMNS)} were written ({', '.join(COLUMNS)})")
+    if names[0].lower() != "time":
+        raise MeasureError(f"{path} line 1: the first vector is {names[0]!r}, not time")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(COLUMNS):
+            raise MeasureError(f"{path} line {number}: {len(words)} fields where the header "
+                               f"names {len(COLUMNS)}")
+        row = []
+        for word in words:
+            try:
+                value = float(word)
+            except ValueError:
+                raise MeasureError(f"{path} line {number}: {word!r} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path} line {number}: {word!r} is not finite")
+            row.append(value)
+        if rows and row[0] <= rows[-1][0]:
+            raise MeasureError(f"{path} line {number}: time {row[0]:g} s does not follow "
+                               f"{rows[-1][0]:g} s")
+        rows.append(row)
+
+    if not rows:
+        raise MeasureError(f"{path}: no rows after the vector names")
+    if len(rows) < MINIMUM_ROWS:
+        raise MeasureError(f"{path}: {len(rows)} rows, fewer than {MINIMUM_ROWS}")
+    return Trace(*(list(column) for column in zip(*rows)))
+
+
+# samples
+
+def interpolate(time: list[float], values: list[float], at: float) -> float:
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:g} s is outside the data, {time[0]:g} s to {time[-1]:g} s")
+    index = min(max(bisect_right(time, at), 1), len(time) - 1)
+    before, after = time[index - 1], time[index]
+    share = (at - before) / (after - before)
+    return values[index - 1] + (values[index] - values[index - 1]) * share
+
+
+def first_after(time: list[float], start: float) -> int:
+    """Index of the first sample after start."""
+    index = bisect_right(time, start)
+
+    # t0 is a sum of times and can land a rounding error short of a sample. That sample is t0
+    # itself, and a second point beside it would weigh double in the fits.
+    if index < len(time) and math.isclose(time[index], start, rel_tol=ROUNDING):
+        index += 1
+    return index
+
+
+def clip(trace: Trace, start: float, end: float) -> Trace:
+    """The samples strictly between start and end, with both ends interpolated."""
+    first = first_after(trace.time, start)
+    last = bisect_left(trace.time, end)
+    if last > first and math.isclose(trace.time[last - 1], end, rel_tol=ROUNDING):
+        last -= 1
+    return Trace(*([interpolate(trace.time, column, start)] + column[first:last]
+                   + [interpolate(trace.time, column, end)] for column in trace))
+
+
+def slope(time: list[float], values: list[float]) -> float:
+    """Least-squares slope of values against time."""
+    mean_time = math.fsum(time) / len(time)
+    mean_value = math.fsum(values) / len(values)
+    covariance = math.fsum((moment - mean_time) * (value - mean_value)
+                           for moment, value in zip(time, values))
+    variance = math.fsum((moment - mean_time) ** 2 for moment in time)
+    return covariance / variance
+
+
+def mean(time: list[float], values: list[float]) -> float:
+    """Time average by the trapezoid rule, so ngspice's uneven steps carry no weight."""
+    area = math.fsum((values[index - 1] + values[index]) / 2 * (time[index] - time[index - 1])
+                     for index in range(1, len(time)))
+    return area / (time[-1] - time[0])
+
+
+# release and window
+
+def release(time: list[float], reset: list[float]) -> float:
+    """The last falling crossing of rst through half its peak."""
+    peak = max(reset)
+    if peak <= 0:
+        raise MeasureError("rst never rises above 0 V")
+    level = peak / 2
+    for index in range(len(time) - 1, 0, -1):
+        before, after = reset[index - 1], reset[index]
+        if before > level >= after:
+            return time[index - 1] + (before - level) / (before - after) \
+                * (time[index] - time[index - 1])
+    raise MeasureError(f"rst never falls through {level:g} V, half its peak")
+
+
+def start_time(trace: Trace) -> float:
+    """t0, the settling time after the release."""
+    start = release(trace.time, trace.reset) + SETTLE_S
+    if start > trace.time[-1]:
+        raise MeasureError(f"t0 at {start * 1e6:g} us is past the data's end at "
+                           f"{trace.time[-1] * 1e6:g} us")
+    return start
+
+
+def window_end(time: list[float], out: list[float], start: float) -> float:
+    """The first time out has risen 1.5 V from its level at start."""
+    level = interpolate(time, out, start)
+    target = level + WINDOW_V
+    first = first_after(time, start)
+    previous_time, previous_out = start, level
+    for moment, value in zip(time[first:], out[first:]):
+        if value >= target:
+            return previous_time + (target - previous_out) / (value - previous_out) \
+                * (moment - previous_time)
+        previous_time, previous_out = moment, value
+    rise = max(out[first:], default=level) - level
+    raise MeasureError(f"out moves {rise:.2f} V after t0, short of the {WINDOW_V:g} V window")
+
+
+def nonlinearity_pct(window: Trace) -> float:
+    """Largest distance of out from the line through the window's ends, in percent of 1.5 V."""
+    start, level = window.time[0], window.out[0]
+    chord = (window.out[-1] - level) / (window.time[-1] - start)
+    worst = max(abs(value - level - chord * (moment - start))
+                for moment, value in zip(window.time, window.out))
+    return 100 * worst / WINDOW_V
+
+
+def capacitance(window: Trace) -> float:
+    """Mean detector current over the least-squares ramp rate, in farads."""
+    current = mean(window.time, window.current)
+    rate = slope(window.time, window.out)
+    if current <= 0:
+        raise MeasureError(f"idet averages {current:g} A over the window, not above zero")
+    if rate <= 0:
+        raise MeasureError(f"out falls at {rate:g} V/s over the window")
+    return current / rate
+
+
+# swing
+
+class Hull:
+    """Upper convex hull of points added in increasing x."""
+
+    def __init__(self):
+        self.points: list[tuple[float, float]] = []
+
+    def add(self, x: float, y: float) -> None:
+        points = self.points
+        while len(points) >= 2:
+            (x1, y1), (x2, y2) = points[-2], points[-1]
+            if (x2 - x1) * (y - y1) - (y2 - y1) * (x - x1) < 0:
+                break
+            points.pop()
+        points.append((x, y))
+
+    def offset(self, slope: float) -> float:
+        """Largest y - slope * x over every point added."""
+        points = self.points
+        low, high = 0, len(points) - 1
+        while low < high:
+            middle = (low + high) // 2
+            (x1, y1), (x2, y2) = points[middle], points[middle + 1]
+            if y2 - y1 > slope * (x2 - x1):
+                low = middle + 1
+            else:
+                high = middle
+        x, y = points[low]
+        return y - slope * x
+
+
+def crossing(nonlinearity: Callable[[float, float], float], left: float, right: float,
+             bottom: float, top: float) -> float:
+    """The highest point of the segment from (left, bottom) to (right, top) whose nonlinearity
+    stays within 1 %, by bisection from the left end, which must be within."""
+    low, high = left, right
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if nonlinearity(middle, bottom + (top - bottom) * (middle - left) / (right - left)) \
+                <= SWING_NONLINEARITY:
+            low = middle
+        else:
+            high = middle
+    return bottom + (top - bottom) * (low - left) / (right - left)
+
+
+def swing(time: list[float], out: list[float], start: float) -> float:
+    """The largest rise of out from start whose own end-point nonlinearity stays within 1 %,
+    or zero when out never rises."""
+    level = interpolate(time, out, start)
+    first = first_after(time, start)
+    elapsed = [0.0] + [moment - start for moment in time[first:]]
+    rise = [0.0] + [value - level for value in out[first:]]
+
+    # Every chord runs through the start, so the sample furthest from it lies on the convex
+    # hull of the samples before the end. The hulls keep the scan near O(N log N).
+    above, below = Hull(), Hull()
+
+    def nonlinearity(x: float, y: float) -> float:
+        if y <= 0:
+            return math.inf
+        chord = y / x
+        return max(above.offset(chord), below.offset(-chord)) / y
+
+    best = 0.0
+    inside = True
+    for index in range(1, len(elapsed)):
+        above.add(elapsed[index - 1], rise[index - 1])
+        below.add(elapsed[index - 1], -rise[index - 1])
+        x, y = elapsed[index], rise[index]
+        if nonlinearity(x, y) <= SWING_NONLINEARITY:
+            best = max(best, y)
+            inside = True
+            continue
+
+        # crossing between samples
+        if inside and y > rise[index - 1]:
+            best = max(best, crossing(nonlinearity, elapsed[index - 1], x, rise[index - 1], y))
+        inside = False
+    return best
+
+
+# benches
+
+def ramp_figures(trace: Trace, mode: Mode) -> Iterator[tuple[str, float]]:
+    start = start_time(trace)
+    swing_v = swing(trace.time, trace.out, start)
+    yield mode.swing, swing_v
+
+    window = clip(trace, start, window_end(trace.time, trace.out, start))
+    yield mode.nonlinearity, nonlinearity_pct(window)
+    yield mode.detector_move, 1e3 * (max(window.detector) - min(window.detector))
+
+    farads = capacitance(window)
+    yield mode.capacitance, 1e15 * farads
+    yield mode.capacity, farads * swing_v / ELECTRON_C / 1e3
+
+
+def ramp(folder: Path) -> Iterator[tuple[str, float]]:
+    """Figures of the ramp bench, high gain mode first. Each comes out as soon as it is known,
+    so a swing is still reported when the window cannot be formed."""
+    for mode in MODES:
+        path = folder / mode.file
+        trace = read_wrdata(path)
+        try:
+            yield from ramp_figures(trace, mode)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+
+
+BENCHES = {"ramp": ramp}
+
+
+def main(argv: list[str] | None = None) -> int:
+    arguments = sys.argv[1:] if argv is None else argv
+    known = ", ".join(BENCHES)
+    if len(arguments) != 1:
+        print(f"measure: name exactly one bench ({known})", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    if bench not in BENCHES:
+        print(f"measure: unknown bench {bench!r} ({known})", file=sys.stderr)
+        return 2
+
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    try:
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        if not Path(folder).is_dir():
+            raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
+        for name, value in BENCHES[bench](Path(folder)):
+            print(f"{name} = {value:.6g}", flush=True)
+    except MeasureError as error:
+        print(f"measure {bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

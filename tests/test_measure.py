@@ -1,0 +1,266 @@
+import math
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from akin_sizer import measure
+
+NAMES = "time v(xhigh.out) v(xhigh.in) v(rst) i(vdet)"
+T0 = 15e-6
+HIGH = measure.MODES[0]
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def ramp(rise, detector=lambda elapsed: 0.6, current=40e-9, end_us=120):
+    """Rows a microsecond apart, rst falling through half its peak at 10 us so that t0 is at
+    15 us, and out at 0.5 V plus rise(time after t0)."""
+    rows = []
+    for index in range(end_us + 1):
+        moment = index * 1e-6
+        elapsed = max(moment - T0, 0.0)
+        reset = min(3.3, max(0.0, 3.3 * (11e-6 - moment) / 2e-6))
+        rows.append((moment, 0.5 + rise(elapsed), detector(elapsed), reset, current))
+    return rows
+
+
+def text(rows, names=NAMES) -> str:
+    """Rows as ngspice's wrdata writes them, each with a leading space."""
+    return "\n".join([names] + [" " + "  ".join(f"{value:.10e}" for value in row)
+                                for row in rows]) + "\n"
+
+
+def write(path, rows):
+    path.write_text(text(rows))
+    return path
+
+
+def figures(path, mode=HIGH) -> dict[str, float]:
+    return dict(measure.ramp_figures(measure.read_wrdata(path), mode))
+
+
+def swing(rows) -> float:
+    columns = list(zip(*rows))
+    return measure.swing(list(columns[0]), list(columns[1]), T0)
+
+
+def straight(volts, microseconds):
+    return lambda elapsed: volts * elapsed / (microseconds * 1e-6)
+
+
+def bent(volts, microseconds, share):
+    """Linear to volts, then on at share of the first slope."""
+    def rise(elapsed):
+        knee = microseconds * 1e-6
+        if elapsed <= knee:
+            return volts * elapsed / knee
+        return volts + share * volts * (elapsed - knee) / knee
+    return rise
+
+
+# swing
+
+@pytest.mark.parametrize("volts, share, tolerance", [(1.8, 0.0, 0.005), (1.4, 0.01, 0.01),
+                                                     (1.4, 0.05, 0.01)])
+def test_ramp_that_bends_swings_to_its_knee(volts, share, tolerance):
+    assert swing(ramp(bent(volts, 61.3, share))) == pytest.approx(volts, abs=tolerance)
+
+
+def test_swing_ends_between_samples_where_the_nonlinearity_reaches_1_percent():
+    """Knee on a sample at 40 us after t0, then 5 % of the slope. The chord to a fraction u
+    past the knee is 1 % off when 1 / (1 + 0.05 u) - 1 / (1 + u) = 0.01, whose small root
+    is u = 0.010644, between the samples at 40 us and 41 us."""
+    share = 0.05
+    linear = 0.01 * (1 + share) - (1 - share)
+    past = (-linear - math.sqrt(linear ** 2 - 4 * 0.01 * share * 0.01)) / (2 * 0.01 * share)
+    assert 0 < past < 1 / 40
+    assert swing(ramp(bent(1.4, 40, share))) == pytest.approx(1.4 * (1 + share * past),
+                                                               abs=1e-9)
+
+
+def test_falling_ramp_swings_at_or_below_zero():
+    assert swing(ramp(straight(-1.6, 60))) <= 0
+
+
+def test_straight_ramp_swings_to_the_end_of_the_data():
+    assert swing(ramp(straight(2.1, 105))) == pytest.approx(2.1, abs=1e-6)
+
+
+# window figures
+
+@pytest.mark.parametrize("direction", [-1, 1], ids=["falls", "rises"])
+def test_detector_move_is_its_span_either_way(tmp_path, direction):
+    window = 1.5 / 1.8 * 61.3e-6
+    rows = ramp(bent(1.8, 61.3, 0.0),
+                detector=lambda elapsed: 0.6 + direction * 0.012 * elapsed / window)
+    assert figures(write(tmp_path / "ramp_high.txt", rows))["vdet_move_mv"] \
+        == pytest.approx(12, abs=1e-6)
+
+
+@pytest.mark.parametrize("percent", [1.02, 0.98, -1.02, -0.98])
+def test_bowed_window_gives_its_hand_nonlinearity(tmp_path, percent):
+    """A half sine of height percent of 1.5 V on the window's line, its peak on a sample."""
+    bow = percent / 100 * 1.5
+    duration = 50e-6
+
+    def rise(elapsed):
+        share = elapsed / duration
+        if share <= 1:
+            return 1.5 * share + bow * math.sin(math.pi * share)
+        return min(1.8, 1.5 * share)
+
+    measured = figures(write(tmp_path / "ramp_high.txt", ramp(rise)))["inl_pct"]
+    assert measured == pytest.approx(abs(percent), abs=1e-6)
+    assert (measured > 1) == (abs(percent) > 1)
+
+
+def test_nonlinearity_and_capacity_by_hand(tmp_path):
+    rows = [(0, 0.5, 0.6, 3.3, 40e-9), (5e-6, 0.5, 0.6, 3.3, 40e-9),
+            (9e-6, 0.5, 0.6, 3.3, 40e-9), (11e-6, 0.5, 0.6, 0.0, 40e-9),
+            (15e-6, 0.5, 0.6, 0.0, 40e-9), (16e-6, 0.9, 0.6, 0.0, 44e-9),
+            (17e-6, 1.312, 0.6, 0.0, 44e-9), (18e-6, 1.7, 0.6, 0.0, 44e-9),
+            (19e-6, 2.1, 0.6, 0.0, 44e-9), (20e-6, 2.1, 0.6, 0.0, 44e-9),
+            (21e-6, 2.1, 0.6, 0.0, 44e-9)]
+    measured = figures(write(tmp_path / "ramp_high.txt", rows))
+
+    # release at 10 us, window from 15 us to 18.75 us on a 0.4 V/us line, 17 us 12 mV above it
+    assert measured["inl_pct"] == pytest.approx(100 * 0.012 / 1.5, rel=1e-9)
+
+    # least squares over 15, 16, 17, 18 and 18.75 us, times about their mean of 16.95 us
+    slope = 3.6206 / 9.05 * 1e6
+    current = (42e-9 * 1 + 44e-9 * 2.75) / 3.75
+    capacitance = current / slope
+    assert measured["capacitance_high_ff"] == pytest.approx(108.6487, rel=1e-6)
+    assert capacitance * 1e15 == pytest.approx(108.6487, rel=1e-6)
+
+    # 1.6 V from 15 us to 19 us, 12 mV off at 17 us is 0.75 %, and out is flat after
+    assert measured["swing_v"] == pytest.approx(1.6, rel=1e-9)
+    assert measured["capacity_hi_ke"] == pytest.approx(capacitance * 1.6 / 1.602176634e-19 / 1e3,
+                                                       rel=1e-6)
+    assert measured["capacity_hi_ke"] == pytest.approx(1085.01, abs=0.01)
+
+
+# release
+
+def test_release_is_the_last_falling_edge_of_rst():
+    time = [index * 1e-6 for index in range(61)]
+    reset = [3.3 if index <= 9 or 21 <= index <= 29 else 0.0 for index in range(61)]
+    trace = measure.Trace(time, [0.5] * 61, [0.6] * 61, reset, [40e-9] * 61)
+    assert measure.release(time, reset) == pytest.approx(29.5e-6, rel=1e-12)
+    assert measure.start_time(trace) == pytest.approx(34.5e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("reset, message", [(0.0, "rst never rises above 0 V"),
+                                            (3.3, "rst never falls through 1.65 V")])
+def test_reset_that_never_releases_fails(reset, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.release([0.0, 1e-6, 2e-6], [reset] * 3)
+
+
+def test_start_past_the_data_fails(tmp_path):
+    path = write(tmp_path / "ramp_high.txt", ramp(straight(1.8, 60), end_us=14))
+    with pytest.raises(measure.MeasureError, match="t0 at 15 us is past the data's end at 14 us"):
+        figures(path)
+
+
+# failures through main
+
+def run(root, folder, bench="ramp"):
+    return subprocess.run([sys.executable, "-m", "akin_sizer.measure", bench], cwd=root,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                          capture_output=True, text=True)
+
+
+def test_ramp_short_of_the_window_reports_its_swing_and_fails(repo, tmp_path):
+    write(tmp_path / "ramp_high.txt", ramp(bent(1.21, 40, 0.0)))
+    write(tmp_path / "ramp_low.txt", ramp(bent(1.8, 61.3, 0.0)))
+    result = run(repo, tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == "swing_v = 1.21\n"
+    assert result.stderr == (f"measure ramp: {tmp_path / 'ramp_high.txt'}: out moves 1.21 V "
+                             f"after t0, short of the 1.5 V window\n")
+
+
+GOOD = text(ramp(straight(1.8, 60)))
+LINES = GOOD.splitlines()
+
+
+@pytest.mark.parametrize("content, message", [
+    ("", "empty file"),
+    (NAMES + "\n", "no rows after the vector names"),
+    ("\n".join(LINES[:-1] + [" ".join(LINES[-1].split()[:3])]),
+     "line 122: 3 fields where the header names 5"),
+    ("\n".join(LINES[:9] + [LINES[9].replace(LINES[9].split()[2], "0.6V")] + LINES[10:]),
+     "line 10: '0.6V' is not a number"),
+    ("\n".join(LINES[:9] + [LINES[9].replace(LINES[9].split()[1], "nan")] + LINES[10:]),
+     "line 10: 'nan' is not finite"),
+    ("\n".join(LINES[:4] + [LINES[3]] + LINES[5:]), "line 5: time 2e-06 s does not follow 2e-06 s"),
+    ("\n".join(LINES[:3]), "2 rows, fewer than 3"),
+    (GOOD.replace(" i(vdet)", "", 1), "line 1: 4 vector names where 5 were written"),
+    (GOOD.replace("time", "v(out)", 1), "line 1: the first vector is 'v(out)', not time"),
+], ids=["empty", "header_only", "truncated", "garbled", "nan", "time_repeats", "two_rows",
+        "four_names", "no_time"])
+def test_broken_wrdata_fails_naming_the_file(tmp_path, monkeypatch, capsys, content, message):
+    path = tmp_path / "ramp_high.txt"
+    path.write_text(content)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["ramp"]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert f"{path}" in error and message in error
+
+
+def test_missing_file_fails(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "ramp_high.txt", ramp(straight(1.8, 60)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["ramp"]) == 1
+    output = capsys.readouterr()
+    assert output.out.count(" = ") == 5
+    assert output.err == (f"measure ramp: {tmp_path / 'ramp_low.txt'}: cannot read: "
+                          f"No such file or directory\n")
+
+
+def test_missing_signoff_dir_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["ramp"]) == 1
+    assert capsys.readouterr().err == "measure ramp: SIGNOFF_DIR is not set\n"
+
+
+@pytest.mark.parametrize("arguments, message", [([], "name exactly one bench (ramp)"),
+                                                (["noise"], "unknown bench 'noise' (ramp)"),
+                                                (["ramp", "reset"], "name exactly one bench")])
+def test_unknown_or_missing_bench_fails(arguments, message, capsys):
+    assert measure.main(arguments) == 2
+    assert message in capsys.readouterr().err
+
+
+# the sign-off's own call
+
+def test_ramp_prints_ten_figures_from_the_repo_root(repo, tmp_path):
+    slope = 1.8 / 61.3e-6
+    write(tmp_path / "ramp_high.txt", ramp(bent(1.8, 61.3, 0.0), current=110e-15 * slope))
+    write(tmp_path / "ramp_low.txt", ramp(bent(1.8, 61.3, 0.0), current=10e-15 * slope))
+    result = run(repo, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    lines = [FIGURE.match(line) for line in result.stdout.splitlines()]
+    assert all(lines), result.stdout
+    printed = {line.group(1): float(line.group(2)) for line in lines}
+    assert list(printed) == ["swing_v", "inl_pct", "vdet_move_mv", "capacitance_high_ff",
+                             "capacity_hi_ke", "swing_low_v", "inl_low_pct", "vdet_move_low_mv",
+                             "capacitance_low_ff", "capacity_lo_ke"]
+    assert printed["capacitance_high_ff"] == pytest.approx(110, rel=1e-5)
+    assert printed["capacitance_low_ff"] == pytest.approx(10, rel=1e-5)
+    assert printed["capacity_hi_ke"] == pytest.approx(110e-15 * 1.8 / 1.602176634e-19 / 1e3,
+                                                      rel=3e-3)
+    assert printed["capacity_lo_ke"] == pytest.approx(10e-15 * 1.8 / 1.602176634e-19 / 1e3,
+                                                      rel=3e-3)
+    assert printed["inl_pct"] < 1e-6 and printed["vdet_move_mv"] < 1e-6
+
+
+def test_unknown_bench_fails_from_the_repo_root(repo, tmp_path):
+    result = run(repo, tmp_path, "noise")
+    assert result.returncode != 0
+    assert "unknown bench 'noise'" in result.stderr
