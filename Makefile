@@ -86,7 +86,8 @@ BENCHES := $(BUILD)/benches
 benches: $(BENCHES)/.rendered
 
 $(BENCHES)/.rendered: $(SIZES) $(PIXEL_NETLIST) $(wildcard templates/*.sp.j2) signoff/pixel.toml \
-                      $(addprefix akin_sizer/,benches.py netlist.py sizes.py ngspice.py cli.py) \
+                      $(addprefix akin_sizer/,benches.py measure.py netlist.py sizes.py ngspice.py \
+                        cli.py) \
                       | $(STAMP)
 	$(RUN) -m akin_sizer.cli benches $(SIZES) --pixel $(PIXEL_NETLIST) --output $(BENCHES)
 	touch $@

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import jinja2
 
+from .measure import SETTLE_S
 from .netlist import NetlistError, read_subcircuit, subcircuit
 from .sizes import BIAS_PORTS, Sizes
 
@@ -15,7 +16,6 @@ RAMP_V = 1.5
 RAMP_US = 100
 TRAVEL_V = 2.0
 RELEASE_US = 5
-WINDOW_US = 5
 STEP_US = 0.2
 
 # the stop time allows this much device and wiring capacitance beyond the drawn capacitors
@@ -69,11 +69,11 @@ def feedback_ff(pixel: Path, kit: Path, corner: str) -> dict[str, float]:
     area, growth = mim_parameters(kit, corner)
     try:
         cell = read_subcircuit(pixel, "pixel")
-        sizes = {name: (cell.device(name).size("w"), cell.device(name).size("l"))
+        drawn = {name: (cell.device(name).size("w"), cell.device(name).size("l"))
                  for names in FEEDBACK.values() for name in names}
     except NetlistError as error:
         raise BenchError(str(error)) from None
-    return {mode: sum(area * (sizes[name][0] + growth) * (sizes[name][1] + growth) * 1e15
+    return {mode: sum(area * (drawn[name][0] + growth) * (drawn[name][1] + growth) * 1e15
                       for name in names)
             for mode, names in FEEDBACK.items()}
 
@@ -87,7 +87,7 @@ def ramp_timing(pixel: Path, kit: Path) -> dict[str, float]:
     travel_us = max(TRAVEL_V * high[mode] * WIRING / timing[f"current_{mode}_na"]
                     for mode in FEEDBACK)
     timing.update(release_us=RELEASE_US, step_us=STEP_US,
-                  stop_us=round(RELEASE_US + WINDOW_US + travel_us))
+                  stop_us=round(RELEASE_US + SETTLE_S * 1e6 + travel_us))
     return timing
 
 
