@@ -205,36 +205,6 @@ def capacitance(window: Trace) -> float:
 
 # swing
 
-class Hull:
-    """Upper convex hull of points added in increasing x."""
-
-    def __init__(self):
-        self.points: list[tuple[float, float]] = []
-
-    def add(self, x: float, y: float) -> None:
-        points = self.points
-        while len(points) >= 2:
-            (x1, y1), (x2, y2) = points[-2], points[-1]
-            if (x2 - x1) * (y - y1) - (y2 - y1) * (x - x1) < 0:
-                break
-            points.pop()
-        points.append((x, y))
-
-    def offset(self, slope: float) -> float:
-        """Largest y - slope * x over every point added."""
-        points = self.points
-        low, high = 0, len(points) - 1
-        while low < high:
-            middle = (low + high) // 2
-            (x1, y1), (x2, y2) = points[middle], points[middle + 1]
-            if y2 - y1 > slope * (x2 - x1):
-                low = middle + 1
-            else:
-                high = middle
-        x, y = points[low]
-        return y - slope * x
-
-
 def crossing(nonlinearity: Callable[[float, float], float], left: float, right: float,
              bottom: float, top: float) -> float:
     """The highest point of the segment from (left, bottom) to (right, top) whose nonlinearity
@@ -258,21 +228,16 @@ def swing(time: list[float], out: list[float], start: float) -> float:
     elapsed = [0.0] + [moment - start for moment in time[first:]]
     rise = [0.0] + [value - level for value in out[first:]]
 
-    # Every chord runs through the start, so the sample furthest from it lies on the convex
-    # hull of the samples before the end. The hulls keep the scan near O(N log N).
-    above, below = Hull(), Hull()
-
-    def nonlinearity(x: float, y: float) -> float:
-        if y <= 0:
-            return math.inf
-        chord = y / x
-        return max(above.offset(chord), below.offset(-chord)) / y
-
     best = 0.0
     inside = True
     for index in range(1, len(elapsed)):
-        above.add(elapsed[index - 1], rise[index - 1])
-        below.add(elapsed[index - 1], -rise[index - 1])
+        def nonlinearity(x: float, y: float) -> float:
+            if y <= 0:
+                return math.inf
+            chord = y / x
+            return max(abs(value - chord * moment)
+                       for moment, value in zip(elapsed[:index], rise[:index])) / y
+
         x, y = elapsed[index], rise[index]
         if nonlinearity(x, y) <= SWING_NONLINEARITY:
             best = max(best, y)

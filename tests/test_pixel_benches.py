@@ -1,5 +1,4 @@
 import json
-import re
 from pathlib import Path
 
 import pytest
@@ -7,10 +6,11 @@ import pytest
 from akin_sizer import measure, ngspice
 from akin_sizer.benches import feedback_ff, ramp_timing, render
 from akin_sizer.corners import read_corners
+from akin_sizer.prediction import read_figures
 from akin_sizer.sizes import read_sizes
 
 DETECTOR_FF = 100
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+OPENLOOP = ("amp_current_na", "vdet_mv", "out_v", "gain_db", "servo_shift_db")
 
 
 @pytest.fixture(scope="module")
@@ -30,7 +30,7 @@ def benches(repo: Path, tmp_path_factory) -> Path:
     corner = next(corner for corner in read_corners(repo / "signoff/pixel.limits.toml")
                   if corner.name == "tt")
 
-    def run(name: str) -> tuple[Path, dict[str, float]]:
+    def run(name: str, figures: tuple[str, ...] = ()) -> tuple[Path, dict[str, float]]:
         folder = base / name
         if not folder.is_dir():
             title, _, body = (base / "benches" / f"{name}.sp").read_text().partition("\n")
@@ -38,20 +38,19 @@ def benches(repo: Path, tmp_path_factory) -> Path:
                               f".option seed={ngspice.SEED}", f".param vdd={corner.vdd:g}",
                               f".temp {corner.temp_c:g}", f".include {pixel}", body])
             ngspice.run(text, folder)
-        log = (folder / "run.log").read_text()
-        return folder, {name: float(value) for name, value in FIGURE.findall(log)}
+        return folder, read_figures((folder / "run.log").read_text(), figures)
     return run
 
 
 def test_openloop_holds_out_at_1_65_v_and_ignores_the_servo_corner(benches):
-    _, figures = benches("openloop")
+    _, figures = benches("openloop", OPENLOOP)
     assert figures["out_v"] == pytest.approx(1.65, abs=1e-3)
     assert 0 <= figures["servo_shift_db"] < 0.1
     assert figures["gain_db"] > 60
 
 
 def test_openloop_current_within_20_percent_of_the_design_value(benches, sizes: dict):
-    _, figures = benches("openloop")
+    _, figures = benches("openloop", OPENLOOP)
     design = sizes["current"]["amplifier_na"]
     assert figures["amp_current_na"] == pytest.approx(design, rel=0.2)
 
