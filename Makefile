@@ -109,6 +109,7 @@ check: views | $(STAMP)
 	$(RUN) -m akin_sizer.layout.ring $(GDS)
 	$(RUN) -m akin_sizer.cli check-prediction $(SIZES) --workers $(WORKERS) \
 	    --runs $(BUILD)/runs/prediction
+	$(RUN) -m akin_sizer.cli settling $(SIZES) --workers $(WORKERS) --runs $(BUILD)/runs/settling
 
 signoff: views | $(STAMP)
 	signoff run signoff/pixel.toml -v

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from .measure import SETTLE_S
+from .measure import LONG_RESET_S, SETTLE_S, WAIT_S
 from .netlist import NetlistError, read_subcircuit, subcircuit
 from .sizes import BIAS_PORTS, Sizes
 
@@ -17,6 +17,15 @@ RAMP_US = 100
 TRAVEL_V = 2.0
 RELEASE_US = 5
 STEP_US = 0.2
+
+# reset cases in 10 fF mode: edges, the dark wait before case A's ramp, the overexposure at ten
+# times the ramp current for 1 ms, and case C's reset before its release
+EDGE_US = 0.01
+DARK_US = 20
+BRIGHT = 10
+BRIGHT_US = 1000
+HOLD_US = 20
+RESET_STEP_US = 0.05
 
 # the stop time allows this much device and wiring capacitance beyond the drawn capacitors
 WIRING = 1.1
@@ -91,9 +100,33 @@ def ramp_timing(pixel: Path, kit: Path) -> dict[str, float]:
     return timing
 
 
+def reset_timing(pixel: Path, kit: Path, ramp: dict[str, float]) -> dict[str, float]:
+    """Times (us) and currents (nA) of the reset cases in 10 fF mode, from the ramp bench's
+    10 fF current."""
+    current = ramp["current_low_na"]
+    ramp_us = RELEASE_US + DARK_US
+    find_us = ramp_us + RAMP_V * feedback_ff(pixel, kit, "high")["low"] * WIRING / current
+    bright_end_us = RELEASE_US + BRIGHT_US
+    again_us = bright_end_us + HOLD_US
+    stop_us = round(max(find_us, bright_end_us) + LONG_RESET_S * 1e6 + 50)
+    if again_us + WAIT_S * 1e6 > stop_us:
+        raise BenchError(f"case C's release at {again_us:g} us leaves less than the "
+                         f"{WAIT_S * 1e6:g} us wait before {stop_us:g} us")
+    return {"release_us": RELEASE_US, "edge_us": EDGE_US, "ramp_us": ramp_us,
+            "current_na": current, "swing_v": RAMP_V, "find_us": round(find_us),
+            "bright_na": BRIGHT * current, "bright_end_us": bright_end_us, "hold_us": HOLD_US,
+            "again_us": again_us, "step_us": RESET_STEP_US, "stop_us": stop_us}
+
+
+def timing(pixel: Path, kit: Path) -> dict[str, dict[str, float]]:
+    ramp = ramp_timing(pixel, kit)
+    return {"ramp": ramp, "reset": reset_timing(pixel, kit, ramp)}
+
+
 def render(sizes: Sizes, templates: Path, output: Path, options: str,
-           ramp: dict[str, float]) -> list[Path]:
-    """Every templates/NAME.sp.j2 as output/NAME.sp, filled from the sizes and the ramp timing."""
+           timing: dict[str, dict[str, float]]) -> list[Path]:
+    """Every templates/NAME.sp.j2 as output/NAME.sp, filled from the sizes and each bench's
+    timing (ramp, reset)."""
     templates, output = Path(templates), Path(output)
     if not templates.is_dir():
         raise BenchError(f"no template folder {templates}")
@@ -107,8 +140,8 @@ def render(sizes: Sizes, templates: Path, output: Path, options: str,
     context = {"reference_na": sizes.reference_na,
                "bias": subcircuit("ctia_bias", BIAS_PORTS, sizes.bias),
                "options": options,
-               "ramp": ramp,
-               "sizes": sizes}
+               "sizes": sizes,
+               **timing}
 
     # render every deck before writing any, so that one bad template leaves no mixed set
     texts = {}

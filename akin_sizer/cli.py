@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import benches, fit, ngspice, physics, prediction, schematic, sizer, sweep, tables
+from . import (benches, fit, ngspice, physics, prediction, schematic, settling, sizer, sweep,
+               tables)
 from .corners import LIMITS, CornerError, read_corners
 from .sizes import SIZES, SizesError, read_sizes
 
@@ -86,9 +87,9 @@ def run_schematic(arguments: argparse.Namespace) -> int:
 
 def run_benches(arguments: argparse.Namespace) -> int:
     options = ngspice.spice_options(arguments.config)
-    ramp = benches.ramp_timing(arguments.pixel, ngspice.kit_root())
+    timing = benches.timing(arguments.pixel, ngspice.kit_root())
     for path in benches.render(read_sizes(arguments.sizes), arguments.templates,
-                               arguments.output, options, ramp):
+                               arguments.output, options, timing):
         print(f"benches: wrote {path}")
     return 0
 
@@ -105,6 +106,18 @@ def run_check_prediction(arguments: argparse.Namespace) -> int:
         print(f"prediction: {line}")
     print(f"prediction: {'pass' if passed else 'fail'}")
     return 0 if passed else 1
+
+
+def run_settling(arguments: argparse.Namespace) -> int:
+    corners = read_corners(arguments.limits)
+    sizes = prediction.read_predictions(arguments.sizes)
+    print(f"settling: {arguments.deck} at {', '.join(corner.name for corner in corners)}, "
+          f"times in us, beside the settle_us of {arguments.sizes}")
+    measured = settling.simulate(arguments.deck, arguments.pixel, corners, arguments.runs,
+                                 arguments.workers)
+    for line in settling.report(measured, sizes):
+        print(f"settling: {line}")
+    return 0
 
 
 def parser() -> argparse.ArgumentParser:
@@ -162,6 +175,16 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--runs", type=Path, default=prediction.RUNS)
     command.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     command.set_defaults(run=run_check_prediction)
+
+    command = commands.add_parser("settling", help="the reset bench's cases at every corner "
+                                  "beside the sizer's settling time")
+    command.add_argument("sizes", type=Path, nargs="?", default=SIZES)
+    command.add_argument("--deck", type=Path, default=Path("build/benches/reset.sp"))
+    command.add_argument("--pixel", type=Path, default=Path("build/netlist/pixel.spice"))
+    command.add_argument("--limits", type=Path, default=LIMITS)
+    command.add_argument("--runs", type=Path, default=settling.RUNS)
+    command.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    command.set_defaults(run=run_settling)
     return top
 
 
@@ -171,7 +194,7 @@ def main(argv: list[str] | None = None) -> int:
         return arguments.run(arguments)
     except (CornerError, tables.TableError, ngspice.SpiceError, sizer.SizerError, SizesError,
             schematic.SchematicError, benches.BenchError, prediction.PredictionError,
-            ValueError) as error:
+            settling.SettlingError, ValueError) as error:
         print(f"akin-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
 

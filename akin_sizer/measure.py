@@ -10,6 +10,11 @@ from typing import NamedTuple
 COLUMNS = ("time", "out", "in", "rst", "idet")
 MINIMUM_ROWS = 3
 SETTLE_S = 5e-6
+WAIT_S = 60e-6
+LINE_S = 20e-6
+LONG_RESET_S = 200e-6
+BAND_V = 2e-3
+LEVEL_V = 50e-3
 WINDOW_V = 1.5
 SWING_NONLINEARITY = 0.01
 BISECTIONS = 50
@@ -145,18 +150,24 @@ def mean(time: list[float], values: list[float]) -> float:
 
 # release and window
 
-def release(time: list[float], reset: list[float]) -> float:
-    """The last falling crossing of rst through half its peak."""
+def edge(time: list[float], reset: list[float], rising: bool) -> float:
+    """The last crossing of rst through half its peak, rising or falling."""
     peak = max(reset)
     if peak <= 0:
         raise MeasureError("rst never rises above 0 V")
     level = peak / 2
     for index in range(len(time) - 1, 0, -1):
         before, after = reset[index - 1], reset[index]
-        if before > level >= after:
+        if (before < level <= after) if rising else (before > level >= after):
             return time[index - 1] + (before - level) / (before - after) \
                 * (time[index] - time[index - 1])
-    raise MeasureError(f"rst never falls through {level:g} V, half its peak")
+    sense = "rises" if rising else "falls"
+    raise MeasureError(f"rst never {sense} through {level:g} V, half its peak")
+
+
+def release(time: list[float], reset: list[float]) -> float:
+    """The last falling crossing of rst through half its peak."""
+    return edge(time, reset, rising=False)
 
 
 def start_time(trace: Trace) -> float:
@@ -251,6 +262,63 @@ def swing(time: list[float], out: list[float], start: float) -> float:
     return best
 
 
+# settling
+
+def settled(time: list[float], out: list[float], start: float, end: float,
+            level: Callable[[float], float]) -> float:
+    """Seconds from start until out stays within 2 mV of level(t) up to end, with the last
+    entry interpolated; out must stay inside over the last 20 us."""
+    first = first_after(time, start)
+    last = bisect_left(time, end)
+    if last < len(time) and math.isclose(time[last], end, rel_tol=ROUNDING):
+        last += 1
+    moments = [start] + time[first:last]
+    excess = [abs(interpolate(time, out, start) - level(start)) - BAND_V] \
+        + [abs(value - level(moment)) - BAND_V for moment, value in zip(time[first:last],
+                                                                     out[first:last])]
+    outside = max((index for index, value in enumerate(excess) if value > 0), default=None)
+    if outside is None:
+        return 0.0
+    if outside == len(excess) - 1 or moments[outside] > end - LINE_S:
+        raise MeasureError(f"out is {1e3 * (excess[outside] + BAND_V):.2f} mV from its level "
+                           f"at {moments[outside] * 1e6:.3f} us, inside the last "
+                           f"{LINE_S * 1e6:g} us before {end * 1e6:g} us: it never stays within "
+                           f"{BAND_V * 1e3:g} mV")
+    before, after = excess[outside], excess[outside + 1]
+    entry = moments[outside] + before / (before - after) * (moments[outside + 1]
+                                                             - moments[outside])
+    return entry - start
+
+
+def after_reset(trace: Trace) -> tuple[float, float, float]:
+    """Settling after rst is asserted, to the level at the end of a long reset: seconds, the
+    level and the time of the assertion."""
+    start = edge(trace.time, trace.reset, rising=True)
+    held = trace.time[-1] - start
+    if held < LONG_RESET_S * (1 - ROUNDING):
+        raise MeasureError(f"the reset is held {held * 1e6:.1f} us after {start * 1e6:.3f} us, "
+                           f"short of {LONG_RESET_S * 1e6:g} us")
+    level = trace.out[-1]
+    return settled(trace.time, trace.out, start, trace.time[-1], lambda _: level), level, start
+
+
+def after_release(trace: Trace) -> tuple[float, float]:
+    """Settling after the last release, to the straight line fitted to out over the last 20 us
+    of a 60 us wait: seconds, and the line's rise over those 20 us (the dark drift)."""
+    start = release(trace.time, trace.reset)
+    end = start + WAIT_S
+    if end > trace.time[-1] * (1 + ROUNDING):
+        raise MeasureError(f"the data end at {trace.time[-1] * 1e6:g} us, before the "
+                           f"{WAIT_S * 1e6:g} us wait after the release at {start * 1e6:.3f} us")
+    end = min(end, trace.time[-1])
+    tail = clip(trace, end - LINE_S, end)
+    rate = slope(tail.time, tail.out)
+    middle = math.fsum(tail.time) / len(tail.time)
+    centre = math.fsum(tail.out) / len(tail.out)
+    return settled(trace.time, trace.out, start, end,
+                   lambda moment: centre + rate * (moment - middle)), rate * LINE_S
+
+
 # benches
 
 def ramp_figures(trace: Trace, mode: Mode) -> Iterator[tuple[str, float]]:
@@ -279,7 +347,43 @@ def ramp(folder: Path) -> Iterator[tuple[str, float]]:
             raise MeasureError(f"{path}: {error}") from None
 
 
-BENCHES = {"ramp": ramp}
+def case(folder: Path, name: str, measure: Callable[[Trace], object]):
+    path = folder / f"reset_{name}.txt"
+    try:
+        trace = read_wrdata(path)
+    except MeasureError as error:
+        raise MeasureError(f"case {name.upper()}: {error}") from None
+    try:
+        return measure(trace)
+    except MeasureError as error:
+        raise MeasureError(f"case {name.upper()} ({path}): {error}") from None
+
+
+def reset(folder: Path) -> Iterator[tuple[str, float]]:
+    """Figures of the reset bench: A asserts the reset on a 1.5 V ramp, B releases it in the
+    dark, C asserts it after an overexposure with the current on, and D releases C's reset."""
+    times = {}
+    times["settle_a_us"], level, _ = case(folder, "a", after_reset)
+    yield "reset_level_v", level
+    yield "settle_a_us", 1e6 * times["settle_a_us"]
+    times["settle_b_us"], drift = case(folder, "b", after_release)
+    yield "settle_b_us", 1e6 * times["settle_b_us"]
+    yield "drift_b_mv", 1e3 * drift
+    times["settle_c_us"], bright, _ = case(folder, "c", after_reset)
+    yield "bright_level_mv", 1e3 * (bright - level)
+    if abs(bright - level) > LEVEL_V:
+        raise MeasureError(f"case C ({folder / 'reset_c.txt'}): the reset holds out at "
+                           f"{bright:.4f} V with the "
+                           f"overexposure on, {1e3 * (bright - level):+.1f} mV from case A's "
+                           f"{level:.4f} V, past {LEVEL_V * 1e3:g} mV: the pixel does not reset")
+    yield "settle_c_us", 1e6 * times["settle_c_us"]
+    times["settle_c_release_us"], drift = case(folder, "d", after_release)
+    yield "settle_c_release_us", 1e6 * times["settle_c_release_us"]
+    yield "drift_c_release_mv", 1e3 * drift
+    yield "settle_us", 1e6 * max(times.values())
+
+
+BENCHES = {"ramp": ramp, "reset": reset}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -64,15 +64,25 @@ class Intent:
     settle_us: float
     settle_mv: float
     settle_factor: float
+    bright_na: float
+    clamp_v: float
     sigma_mv: float
 
     @property
     def settle_ff(self) -> float:
-        """Capacitance that the reset settles, before M1's own gate."""
-        return self.detector_ff + self.feedback_low_ff + self.load_ff
+        """Capacitance that the reset settles, before M1's own gate; MR shorts CF1."""
+        return self.detector_ff + self.load_ff
+
+    def reset_start(self, gate: float, vdd: float) -> float:
+        """Where MR joins in and out after an overexposure: in (detector and M1's gate, gate in
+        farads) at the clamp, out at the rail."""
+        held = self.detector_ff * 1e-15 + gate
+        load = self.load_ff * 1e-15
+        return (held * self.clamp_v + load * vdd) / (held + load)
 
 
-MAY_BE_ZERO = {"margin_db", "margin_pct"}
+MAY_BE_ZERO = {"margin_db", "margin_pct", "bright_na"}
+NOT_ABOVE_ZERO = {"clamp_v"}
 
 
 def read_intent(path: Path | str, corners: list[Corner]) -> Intent:
@@ -95,7 +105,10 @@ def read_intent(path: Path | str, corners: list[Corner]) -> Intent:
             raise SizerError(f"{path}: {name} = {value!r} is not a number")
         if not math.isfinite(value):
             raise SizerError(f"{path}: {name} = {value!r} is not finite")
-        if value < 0 or (value == 0 and name not in MAY_BE_ZERO):
+        if name in NOT_ABOVE_ZERO:
+            if value > 0:
+                raise SizerError(f"{path}: {name} = {value!r} is above 0 V")
+        elif value < 0 or (value == 0 and name not in MAY_BE_ZERO):
             raise SizerError(f"{path}: {name} = {value!r} must be positive")
 
     intent = Intent(**{name: values[name] for name in names})
@@ -369,17 +382,36 @@ class Operating:
 
 
 def settling_time(capacitance: float, current: float, eta: float, vt: float, step: float,
-                  band: float) -> float:
-    """Seconds for one pole at C / gm, gm = ID / (eta VT), to close step to within band."""
-    if step <= band:
+                  band: float, bright: float = 0.0) -> float:
+    """Seconds for the reset node, in and out joined by MR, to come within band of its level
+    from step volts above it (below, when step is negative).
+
+    The node carries capacitance, the detector draws bright, and M1 carries the rest of the
+    amplifier's current at the level, exponentially more or less as the node moves:
+    C dx/dt = Is (1 - exp(x / (eta VT))), Is = current - bright. From below, M4 slews the node
+    up until M1 takes over; from above, M1 pulls it down ever faster. A small step in either
+    sense settles as one pole at C / gm.
+    """
+    if abs(step) <= band:
         return 0.0
-    return capacitance / physics.transconductance(current, eta, vt) * math.log(step / band)
+    drawn = current - bright
+    if drawn <= 0:
+        raise SizerError(f"the detector's {bright * 1e9:.3g} nA takes all of the amplifier's "
+                         f"{current * 1e9:.3g} nA, so no reset can hold in")
+    slope = drawn / physics.transconductance(drawn, eta, vt)
+    start, end = abs(step) / slope, band / slope
+    if step < 0:
+        # log(exp(z) - 1), written to stay finite for a large step
+        span = start + math.log1p(-math.exp(-start)) - math.log(math.expm1(end))
+    else:
+        span = math.log(-math.expm1(-start)) - math.log(-math.expm1(-end))
+    return capacitance * slope / drawn * span
 
 
 def settling_current(capacitance: float, time: float, eta: float, vt: float, step: float,
-                     band: float) -> float:
+                     band: float, bright: float = 0.0) -> float:
     """The current at which settling_time is exactly time."""
-    return settling_time(capacitance, 1.0, eta, vt, step, band) / time
+    return bright + settling_time(capacitance, 1.0, eta, vt, step, band) / time
 
 
 def cascode_density(table: Table, slope: Slope, length: float) -> float:
@@ -460,6 +492,7 @@ def _size_at(l1: float, intent: Intent, corners: list[Corner], tables: dict, slo
     reference = intent.reference_na * 1e-9
     target = intent.settle_us * 1e-6 / intent.settle_factor
     band = intent.settle_mv * 1e-3
+    bright = intent.bright_na * 1e-9
     sigma = intent.sigma_mv * 1e-3
     vt = {corner.name: physics.thermal_voltage(corner.temp_c) for corner in corners}
     fits = {corner.name: slopes[(NFET, corner.name, l1)] for corner in corners}
@@ -474,8 +507,8 @@ def _size_at(l1: float, intent: Intent, corners: list[Corner], tables: dict, slo
     for _ in range(8):
         needs = {corner.name: settling_current(
             intent.settle_ff * 1e-15 + gates[corner.name], target, fits[corner.name].eta,
-            vt[corner.name], corner.vdd - levels[corner.name], band) / drawn[corner.name]
-            for corner in corners}
+            vt[corner.name], intent.reset_start(gates[corner.name], corner.vdd)
+            - levels[corner.name], band, bright) / drawn[corner.name] for corner in corners}
         need_corner = extreme(needs, greatest=True)
         need = needs[need_corner]
         diodes = math.floor(reference / need * (1 + 1e-9))
@@ -547,7 +580,9 @@ def _judge(l1: float, intent: Intent, choice: Choice, corners: list[Corner],
         gain = op.gain_db(bench)
         gate = reset.m1.cgg_w * choice.m1.width_um
         settle = settling_time(intent.settle_ff * 1e-15 + gate, reset.current_a, op.eta1, op.vt,
-                               corner.vdd - reset.out_v, intent.settle_mv * 1e-3)
+                               intent.reset_start(gate, corner.vdd) - reset.out_v,
+                               intent.settle_mv * 1e-3,
+                               intent.bright_na * 1e-9)
 
         for label, stack in (("reset level", reset), ("top of the swing", top)):
             for name, voltage in op.drain_sources(stack).items():
@@ -580,6 +615,7 @@ def _judge(l1: float, intent: Intent, choice: Choice, corners: list[Corner],
             "reset_v": reset.out_v,
             "out_max_v": top.n2_v - op.headroom_v,
             "settle_us": settle * 1e6,
+            "reset_start_v": intent.reset_start(gate, corner.vdd),
             "in_v": bench.in_v,
             "vbp_v": corner.vdd - op.vbp_drop,
             "vbpc_v": corner.vdd - op.vbpc_drop,

@@ -123,7 +123,7 @@ terminals. A finger must therefore be at least 0.82 um wide, and a narrower one 
 gate pads of a multi-finger device are joined on met1. One p+ tap ring (tap under psdm, with
 licons, li1 and met1) surrounds all four devices and ties the substrate to ``vss``. One
 thick-oxide marker shape covers the whole cell, because DRC fails where the marker's edge crosses
-a device. Signals leave the ring on met2. The cell measures 21.84 um by 11.29 um (246.5 um2).
+a device. Signals leave the ring on met2. The cell measures 30.12 um by 10.40 um (313.3 um2).
 
 Testbench
 ---------
@@ -150,21 +150,21 @@ From ``signoff run signoff/pixel.toml`` (sign-off 1.6c) on the RC-extracted layo
      - Supply current, predicted / extracted (nA)
      - Servo shift (dB)
    * - tt, 27 C
-     - 81.70 / 81.98
-     - 7.321 / 7.294
-     - 3.8e-5
+     - 82.50 / 82.65
+     - 9.575 / 9.552
+     - 1.9e-5
    * - ss_hot, 85 C
-     - 81.82 / 81.87
-     - 7.414 / 7.398
-     - 4.9e-5
+     - 82.78 / 82.46
+     - 9.688 / 9.674
+     - 4.5e-5
    * - ff_cold, -40 C
-     - 82.14 / 82.08
-     - 7.168 / 7.120
-     - 1.5e-6
+     - 82.80 / 82.84
+     - 9.390 / 9.347
+     - 3.8e-5
 
 The rows ``core_gain`` (at least 60 dB), ``core_current`` (at most 20 nA) and ``core_servo_shift``
 (at most 0.1 dB) are met at every corner. DRC (KLayout deck and Magic's full rules) and LVS are
-clean, and extraction adds 31.2 fF of wiring capacitance.
+clean, and extraction adds 39.7 fF of wiring capacitance.
 
 Planted faults
 --------------
@@ -180,11 +180,13 @@ check alone. The figures below are from the same run.
      - Outcome
    * - ``doubled_mirror_ratio``: ``mirror_ratio`` 2 in the intent, ``reference_na`` unchanged
      - ``make sizes schematic benches layout``
-     - Not caught. The core draws 14.61, 14.81 and 14.29 nA at tt, ss_hot and ff_cold, under the
-       20 nA of ``core_current``. Listed in ``signoff/pending``.
+     - Not caught. Judged on the pixel's ``amp_current`` row, which fails without the fault too
+       until the pixel layout exists. The pixel schematic draws 19.12, 19.35 and 18.74 nA at tt,
+       ss_hot and ff_cold with the fault (a run outside CI on a patched copy), under 20 nA.
+       Listed in ``signoff/pending``.
    * - ``short_cascode``: M2 and M3 at 0.5 um in the sizes output, nothing else changed
      - ``make schematic benches layout``
-     - Caught by ``core_gain``: 51.06, 53.56 and 55.51 dB at tt, ss_hot and ff_cold.
+     - Caught by ``core_gain``: 54.36, 53.82 and 55.59 dB at tt, ss_hot and ff_cold.
    * - ``stale_schematic``: ``gain_db`` raised in the intent without ``make refresh``
      - ``make sizes schematic``
      - Caught by ``rebuilt``: the committed schematic differs from the one built.
@@ -193,5 +195,6 @@ check alone. The figures below are from the same run.
      - Caught by the ring check (``ring: open``).
 
 The doubled mirror stays under the limit because the sizer sets the current from the reset
-settling need, about 7.4 nA, and twice that is still under 20 nA. The design is not made weaker to
+settling need, 10 nA by design and 9.35 nA to 9.67 nA as drawn, and twice that is still under
+20 nA. The design is not made weaker to
 catch it.

@@ -38,11 +38,13 @@ Findings of the first review
        column load is placed except in the ``readout`` bench.
      - The sign-off run of ``make test`` (``signoff run signoff/pixel.toml``), bench
        ``amp_openloop``, row ``core_current``, at tt, ss_hot and ff_cold on the extracted
-       netlist (7.29, 7.40 and 7.12 nA). On the pixel, bench ``openloop`` of the same run, row ``amp_current`` on the
-       schematic, with the pixel's own ``vdd`` source, the bias network on another and no column
-       load: 7.30, 7.40 and 7.13 nA at tt, ss_hot and ff_cold against the design value of
-       7.69 nA. ``tests/test_pixel_benches.py`` holds the tt figure within 20 % of the design
-       value.
+       netlist (9.55, 9.67 and 9.35 nA). On the pixel, bench ``openloop`` of the same run, row
+       ``amp_current`` on the schematic, with the pixel's own ``vdd`` source, the bias network on
+       another and no column load: 9.55, 9.67 and 9.36 nA at tt, ss_hot and ff_cold against the
+       design value of 10 nA, which the reset settling sets. ``tests/test_pixel_benches.py``
+       holds the tt figure within 20 % of the design value. The ``reset`` bench gives each of its
+       four pixels a bias network of its own, because through shared bias lines case C's reset
+       moved case A's settled ``out`` by 3.2 mV.
    * - R3
      - ngspice's default gmin of 1e-12 S across every BSIM4 junction drifts ``out`` by about
        0.13 mV/us in 10 fF mode, so dark settling reads about 44 us against 20 us.
@@ -50,8 +52,11 @@ Findings of the first review
      - ``gmin=1e-15`` in the sign-off's ``[spice]`` options, with its reason. Dark settling is
        measured against a line fitted to the last 20 us. MR and MG stay at minimum width.
      - The option is set in ``signoff/pixel.toml`` and applies to every bench of the sign-off
-       run of ``make test``. The ``reset`` bench and its comparison of ``settle_us`` at both
-       gmin values are not built yet.
+       run of ``make test``. The ``reset`` bench runs at tt, ss_hot and ff_cold in that run and
+       fits its line over the last 20 us. One run outside CI rendered the deck with
+       ``gmin=1e-12`` (``akin_sizer.settling.simulate`` on a copy of ``build/benches/reset.sp``):
+       ``settle_us`` read 6.97, 5.64 and 8.69 us against 6.96, 5.65 and 8.63 us at 1e-15, within
+       0.06 us at every corner.
    * - R4
      - The servo that holds ``out`` at 1.65 V still closes the loop at 1 Hz, so a gain read from
        the AC source gives about 60 dB whatever the amplifier's real gain.
@@ -88,8 +93,14 @@ Findings of the first review
        reset it leaks about 0.4 nA back into ``in``, about 0.58 V of dark drift.
      - breaks a requirement
      - MGN and MGP tie ``gain_node`` to ``out`` in 10 fF mode.
-     - MGN and MGP are in the pixel schematic. The ``reset`` bench that shows the fix is not
-       built yet.
+     - MGN and MGP are in the pixel schematic. The ``reset`` bench's case C releases the reset
+       20 us after 1 ms of overexposure and settles in 4.93, 5.65 and 4.28 us at tt, ss_hot and
+       ff_cold, and its line over the last 20 us moves 0.03 mV at ss_hot. One run outside CI on
+       a copy of the netlist without MGN and MGP settled in 4.46, 5.28 and 3.76 us, but its line
+       moved 1.66 mV in 20 us at ss_hot (0.32 mV at tt), the leak back from CF2's floating plate.
+       The bench prints that movement as ``drift_c_release_mv``. The fix holds, and the leak in
+       the copy is far under the 0.4 nA of the review, because ``in`` clamps at -0.17 V to
+       -0.24 V rather than -0.5 V.
    * - R8
      - A doubled mirror ratio gives about 19.3 nA from a 10 nA design, under the 20 nA limit,
        and a sizer that rescales the reference by the ratio cancels the fault.
@@ -97,12 +108,13 @@ Findings of the first review
      - ``reference_na`` and ``mirror_ratio`` are separate intent values. The current is set by
        the settling need, not by the fault. A fault that is not caught stays listed.
      - The fault ``doubled_mirror_ratio`` of ``signoff/pixel.toml`` sets ``mirror_ratio`` to 2
-       in the intent and rebuilds sizes, schematic, testbench and layout. The sizer keeps the
-       reference at 100 nA and the diode at 13 units and doubles M4, so the core draws 14.61,
-       14.81 and 14.29 nA at tt, ss_hot and ff_cold on the extracted layout, under the 20 nA
-       limit. The sized core draws 7.40 nA at most, below the 10.6 nA that the plan's second
-       risk names, so the fault is not caught and stands in ``signoff/pending`` with these
-       figures.
+       in the intent and rebuilds sizes, schematic, testbench and layout, and is judged on the
+       pixel's ``amp_current`` row. The sizer keeps the reference at 100 nA and the diode at 10
+       units and doubles M4, so the pixel schematic draws 19.12, 19.35 and 18.74 nA at tt, ss_hot
+       and ff_cold (a run outside CI on a patched copy), under the 20 nA limit. The clean pixel
+       draws 9.67 nA at most, below the 10.6 nA that the plan's second risk names, and the
+       ``amp_current`` row fails without the fault until the layout exists, so the fault is not
+       caught and stands in ``signoff/pending`` with these figures.
    * - R9
      - With long devices both cascodes at 0.5 um still give 72 dB to 74 dB, so the short-cascode
        fault passes the 60 dB row.
@@ -110,7 +122,7 @@ Findings of the first review
      - Long cascodes, M1 at the shortest length that meets 66 dB at the worst corner, M4 sized
        by matching. A fault that is not caught stays listed.
      - The fault ``short_cascode`` (see case S3 below). M1 at 0.5 um carries the gain, so the
-       core with both cascodes at 0.5 um reads 51.1, 53.6 and 55.5 dB at tt, ss_hot and ff_cold
+       core with both cascodes at 0.5 um reads 54.4, 53.8 and 55.6 dB at tt, ss_hot and ff_cold
        on the extracted layout, and ``core_gain`` catches it.
    * - R10
      - In a 4x4 tile the pixels draw 0.16 uA of about 4.2 uA, so a doubled pixel term moves the
@@ -227,7 +239,8 @@ when they were reported.
        ``build/sizes/pixel.json`` that sets M2 and M3 to 0.5 um and nothing else, followed by
        ``make schematic benches layout``. ``test_short_cascode_fault_changes_the_cascode_lengths_alone``
        in ``tests/test_sizes.py`` applies it to the sizes of every build and finds only those two
-       lengths changed. The sign-off's fault run catches it on ``core_gain`` (51.1 dB at tt).
+       lengths changed. The sign-off's fault run catches it on ``core_gain`` (54.4, 53.8 and
+       55.6 dB at tt, ss_hot and ff_cold).
 
 Findings of the review of the sizer, writer, prediction and pixel work orders
 ----------------------------------------------------------------------------
@@ -247,12 +260,13 @@ Findings of the review of the sizer, writer, prediction and pixel work orders
      - breaks a requirement
      - The design intent carries the detector and feedback capacitances, and the settling model
        uses them.
-     - ``design/pixel.toml`` holds 100 fF of detector, 10 fF of feedback and 20 fF of load, and
-       the sizer adds M1's gate (130 fF and about 6 fF). ``test_settling_model_against_the_study_deck``
-       in ``tests/test_sizer.py`` holds the model within 30 % of the study's 9 us at 5 nA
-       (10.5 us). The project's own study deck, ``studies/reset_settle.sp``, settles the same
-       circuit in 4.05 us, so the model errs long by about 2.5 times; this is the listed miss
-       ``test_settling_model_against_the_project_study``. The ``reset`` bench is not built yet.
+     - ``design/pixel.toml`` holds 100 fF of detector and 12 fF of load while the pixel resets,
+       and the sizer adds M1's gate. The ``reset`` bench sets the model's case (see the sizer's
+       reference, section "Reset settling"), and ``tests/test_settling.py`` holds the prediction
+       within 30 % of the bench at the corner that sets ``settle_us`` (9.15 us against 8.63 us
+       at ff_cold). Against the older studies, which start above the level, the model reads
+       5.58 us at 5 nA, against 9 us and 4.05 us; both stay listed misses in
+       ``tests/test_sizer.py``.
    * - R17
      - A console script in the sign-off's fault copy loads the original checkout, so the eta fault
        reads as missed.
@@ -307,3 +321,67 @@ Findings of the review of the sizer, writer, prediction and pixel work orders
        The fault ``stale_schematic`` raises ``gain_db`` in the intent and runs
        ``make sizes schematic`` without a refresh, and the sign-off's ``rebuilt`` check catches
        it.
+
+Findings of the review of the reset, readout and noise work orders
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The own rows ``col_low_v`` and ``col_span_v`` sit on the pixel, which has no layout yet,
+       so they would fail as pixel rows that the locked pending list did not hold.
+     - blocks sign-off
+     - The locked list holds ``pixel:spec:col_low_v`` and ``pixel:spec:col_span_v`` until the
+       layout exists, and the schematic items must be met.
+     - The ``readout`` bench is not built yet.
+   * - R22
+     - With a 150 nA overexposure left on through the reset, M4 cannot lift ``in``, and case C
+       took the junction clamp as its settled level, so a pixel that never resets passed.
+     - breaks a requirement
+     - The overexposure is ten times the ramp current (1.5 nA), under the amplifier's, and stays
+       on through the reset. Its settled level must lie within 50 mV of case A's, or the bench
+       fails. ``sh`` stays low while the pixel resets, and the sizer's model follows the case
+       that sets ``settle_us``.
+     - The ``reset`` bench of the sign-off run of ``make test``: case C's level lies 9.6, 11.2
+       and 7.7 mV under case A's at tt, ss_hot and ff_cold. ``tests/test_measure.py`` fails a
+       level 51 mV away and passes one 49 mV away, in both senses. The slowest case is C at tt
+       and ff_cold and C release at ss_hot, and the sizer now models case C;
+       ``tests/test_settling.py`` holds the model within 30 % of the bench at ff_cold, which
+       sets ``settle_us``.
+   * - R23
+     - Case C never released ``rst``, so charge that CF2's plate gives back after the release
+       (R7) was never seen.
+     - breaks a requirement
+     - Case C releases ``rst`` 20 us after it was asserted and continues with case B's dark
+       wait and line rule.
+     - The ``reset`` bench's ``settle_c_release_us`` (4.93, 5.65 and 4.28 us) and
+       ``drift_c_release_mv``, and the run without MGN and MGP under R7.
+   * - R24
+     - The noise hand figure left out the noise gain, so a healthy bench would miss it by more
+       than ten times.
+     - blocks sign-off
+     - The hand figure multiplies the input noise by the whole capacitance on ``in`` over q,
+       with CH on ``out`` or off alike in bench and hand figure.
+     - The ``noise`` bench is not built yet.
+   * - R25
+     - A crosstalk row between two pixels on one column could not fail, because with ``col``
+       held at ground while sampling the first pixel's ``hold`` keeps fixed charge.
+     - minor
+     - No such row. Two pixels stay on the column as its load, and the sampling rule belongs to
+       the column timing.
+     - The ``readout`` bench is not built yet.
+   * - R26
+     - Removing the ``hvntm`` shape over M1 or M2 of the built amplifier passes DRC, LVS and the
+       ring check, because the sign-off's KLayout deck checks hvntm width and spacing only and
+       Magic ignores HVNTM when it reads GDS.
+     - breaks a requirement
+     - An own check of hvntm.3 on every built layout, a 'tool:' pending row and a planted fault
+       that removes the implant.
+     - Not built yet.

@@ -3,8 +3,8 @@ CTIA pixel
 
 The pixel integrates the detector current on a feedback capacitor around ``ctia_amp``, samples
 ``out`` onto a hold capacitor and drives the column through a source follower. The detector current
-is drawn out of ``in``, so ``out`` starts at the reset level (M1's gate-source voltage, 0.34 V to
-0.55 V over the corners) and ramps upward. CF1 is always in the loop. In 110 fF mode MG adds CF2.
+is drawn out of ``in``, so ``out`` starts at the reset level (M1's gate-source voltage, 0.36 V to
+0.56 V over the corners) and ramps upward. CF1 is always in the loop. In 110 fF mode MG adds CF2.
 In 10 fF mode MG is open and MGN and MGP tie ``gain_node`` to ``out``, so CF2 holds no charge and
 its plate cannot float.
 
@@ -121,8 +121,8 @@ The ports are in this order in the subcircuit and the symbol.
 Testbenches
 -----------
 
-``make benches`` renders ``templates/openloop.sp.j2`` and ``templates/ramp.sp.j2`` into
-``build/benches/``. Each bench feeds the pixel's ``vdd`` from its own source and the sizer's bias
+``make benches`` renders ``templates/openloop.sp.j2``, ``templates/ramp.sp.j2`` and
+``templates/reset.sp.j2`` into ``build/benches/``. Each bench feeds the pixel's ``vdd`` from its own source and the sizer's bias
 network, with its ideal reference current, from another. The detector is an ideal current source
 from ``in`` to a detector common node at ground, with 100 fF across it. No column load is placed,
 ``rselb`` is high and ``sh`` is low. The sources, the detector, the servo and the bias network are
@@ -172,6 +172,48 @@ its level at t0, interpolated between samples.
 The figures without a suffix are those of 110 fF mode. The 10 fF mode prints the same set as
 ``swing_low_v``, ``inl_low_pct``, ``vdet_move_low_mv`` and ``capacitance_low_ff``.
 
+``reset`` runs four pixels in 10 fF mode in one transient of 1255 us, one for each case, with
+``sh`` low throughout, so CH is not on ``out`` while the pixel resets. Each pixel has its own bias
+network, because through shared bias lines one case's reset moved another's settled ``out`` by
+3.2 mV. The ramp current is the ``ramp`` bench's 10 fF value (0.150 nA), and the overexposure is
+ten times that (1.50 nA), under the amplifier's current. Every pixel starts in reset, and ``rst``
+edges take 10 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Stimulus
+     - Settled when ``out`` stays within 2 mV of
+   * - A
+     - released at 5 us, dark for 20 us, then the ramp current until ``out`` is 1.5 V above its
+       level when the ramp started; ``rst`` is asserted there and held to the end with the
+       current on
+     - its level at the end of the reset (at least 200 us)
+   * - B
+     - released at 5 us in the dark
+     - the line fitted to ``out`` over the last 20 us of a 60 us wait
+   * - C
+     - released at 5 us under the overexposure, which saturates ``out`` and pulls ``in`` to
+       -0.17 V to -0.24 V, where MR and MG hold it; ``rst`` is asserted at 1005 us and held to the
+       end with the current on
+     - its level at the end of the reset, which must lie within 50 mV of case A's
+   * - C release
+     - as C, with ``rst`` released 20 us after it was asserted and the detector back to zero at
+       the same edge
+     - as case B
+
+A first pass of the transient finds the time at which case A's ``out`` is 1.5 V above its level
+and sets the assertion there, and a second pass writes each case's ``time``, ``out``, ``in``,
+``rst`` and detector current into ``reset_a.txt`` to ``reset_d.txt``. Each time runs from the
+``rst`` edge to the last entry into the band, interpolated between samples 0.05 us apart.
+``python3 -m akin_sizer.measure reset`` prints ``settle_a_us``, ``settle_b_us``, ``settle_c_us``,
+``settle_c_release_us`` and their largest, ``settle_us``. It also prints case A's level
+(``reset_level_v``), case C's level from it (``bright_level_mv``) and the rise of each fitted line
+over its 20 us (``drift_b_mv``, ``drift_c_release_mv``). A trace that leaves the band inside the
+last 20 us of its window, a case C level more than 50 mV from case A's and a file that cannot be
+read each fail, with the case named.
+
 Results on the schematic
 ------------------------
 
@@ -191,78 +233,135 @@ of the deck draws its own mismatch.
      - Least margin
    * - ``amp_current`` (nA)
      - at most 20
-     - 7.30
-     - 7.40
-     - 7.13
-     - 12.60 at ss_hot
+     - 9.55
+     - 9.67
+     - 9.36
+     - 10.33 at ss_hot
    * - ``gain`` (dB)
      - at least 60
-     - 81.96
-     - 81.81
-     - 82.06
-     - 21.81 at ss_hot
+     - 82.63
+     - 82.42
+     - 82.83
+     - 22.42 at ss_hot
    * - ``swing`` (V)
      - at least 1.5
      - 2.65
      - 2.32
-     - 2.60
+     - 2.58
      - 0.82 at ss_hot
    * - ``inl`` (%)
      - at most 1
-     - 0.045
-     - 0.146
-     - 0.015
-     - 0.854 at ss_hot
+     - 0.011
+     - 0.060
+     - 0.002
+     - 0.940 at ss_hot
    * - ``detector_move`` (mV)
      - at most 10
-     - 0.34
-     - 1.29
-     - 0.13
-     - 8.71 at ss_hot
+     - 0.12
+     - 0.52
+     - 0.12
+     - 9.48 at ss_hot
+   * - ``reset_settle`` (us)
+     - at most 20
+     - 6.96
+     - 5.65
+     - 8.63
+     - 11.37 at ff_cold
    * - ``amp_current_stretch`` (nA), stretch
      - at most 8.5
-     - 7.30
-     - 7.40
-     - 7.13
-     - 1.10 at ss_hot
+     - 9.55
+     - 9.67
+     - 9.36
+     - missed at every corner
    * - ``capacity_low`` (ke-), stretch
      - 99 to 121
-     - 147.7
-     - 167.1
-     - 114.3
+     - 143.1
+     - 166.7
+     - 111.1
      - missed at tt and ss_hot
    * - ``capacity_high`` (ke-), stretch
      - 1107 to 1353
-     - 1820
-     - 1834
-     - 1538
+     - 1817
+     - 1833
+     - 1526
      - missed at every corner
    * - ``detector_bias_sigma`` (mV), stretch
      - at most 5
-     - 6.77
+     - 6.87
      -
      -
-     - missed by 1.77
+     - missed by 1.87
 
-The swing ends where the ramp ends at tt (``out`` at 3.16 V) and at ss_hot (2.72 V, still
+The swing ends where the ramp ends at tt (``out`` at 3.17 V) and at ss_hot (2.74 V, still
 linear), and where ``out`` saturates near 3.25 V at ff_cold. The pixel's linear swing is therefore
 at least 2.3 V, larger than the reference design's, so both capacity rows, which hold the reference
 design's 0.11 Me- and 1.23 Me- within 10 %, are missed from above. At the cap corners the MIM
 capacitance itself moves by 15 % to 21 %, beyond the rows' 10 %. The stretch rows gate nothing and
 stay printed as missed.
 
-The open-loop gain on the schematic lies within 0.3 dB of the sizer's prediction at every corner,
-and the current 3 % to 5 % below the design value of 7.69 nA (13 diode units), as M4 loses current
-to its low drain voltage.
+The open-loop gain on the schematic lies within 0.4 dB of the sizer's prediction at every corner,
+and the current 3 % to 6 % below the design value of 10 nA (10 diode units), as M4 loses current
+to its low drain voltage. The current is set by the reset after an overexposure (see the sizer's
+reference, section "Reset settling"), so the 8.5 nA stretch row is missed.
+
+Reset settling
+--------------
+
+The ``reset`` bench of the same sign-off run read, in us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A
+     - B
+     - C
+     - C release
+     - ``settle_us``
+     - Sizer's prediction
+   * - tt
+     - 2.18
+     - 4.49
+     - 6.96
+     - 4.93
+     - 6.96 (C)
+     - 7.96
+   * - ss_hot
+     - 2.62
+     - 5.42
+     - 5.25
+     - 5.65
+     - 5.65 (C release)
+     - 7.19
+   * - ff_cold
+     - 1.89
+     - 3.91
+     - 8.63
+     - 4.28
+     - 8.63 (C)
+     - 9.15
+
+Case A settles fast, because MR shares CF1's charge between ``in`` and ``out`` and the joined node
+lands a few tens of millivolts above its level, from where M1 pulls it down. Case C is slow, because
+the joined node lands near ground (0.06 V at ff_cold) and M4's current less the 1.5 nA of the
+detector must lift it by half a volt. Case C's level lies 7.7 mV to 11.2 mV under case A's, so the
+pixel resets under the overexposure. The fitted lines of cases B and C release move by 0.03 mV or
+less over their 20 us at every corner.
+
+Case B by hand, at tt: the loop closes through CF1 with the feedback factor
+beta = CF1 / (CF1 + Cdet + M1's gate) = 0.0844, and out's load of 12.9 fF (read at 100 MHz with the
+loop's DC path through 1 Tohm) over beta gm1 (165 nS) gives a time constant of 0.928 us. The
+release kicks ``out`` 0.1887 V below its settled line, and 0.928 us times ln(0.1887 V / 2 mV)
+gives 4.22 us, where the bench reads 4.49 us. ``tests/test_settling.py`` holds this within 20 %.
 
 Detector-bias mismatch
 ----------------------
 
-The sizer predicts the detector-bias sigma from M1's threshold mismatch (3.09 mV), M4's current
-mismatch referred to ``in`` (3.93 mV) and the reference diode's (1.09 mV), together 5.11 mV. The
-30 samples of the sign-off read 6.77 mV. A sigma from 30 samples carries about 13 % of sampling
+The sizer predicts the detector-bias sigma from M1's threshold mismatch (3.11 mV), M4's current
+mismatch referred to ``in`` (3.91 mV) and the reference diode's (1.24 mV), together 5.15 mV. The
+30 samples of the sign-off read 6.87 mV. A sigma from 30 samples carries about 13 % of sampling
 error, so the same bench was run with 300 samples outside CI (``signoff sim signoff/pixel.toml
-openloop --schematic --samples 300``), which read 5.63 mV, 10 % above the prediction. In these
+openloop --schematic --samples 300``), which read 5.71 mV, 11 % above the prediction. In these
 samples the bench's bias network draws its own mismatch, while on the chip one bias network serves
 the whole array and its error is common to every pixel. The row is judged as measured.
 
@@ -270,7 +369,7 @@ Ramp slope by hand
 ------------------
 
 The effective capacitance is CF plus the finite-gain term (CF + Cdet)/A. At tt, with the drawn
-109.96 fF and 9.99 fF, the 100 fF detector and the sizer's 81.7 dB, this gives 109.98 fF and
+109.96 fF and 9.99 fF, the 100 fF detector and the sizer's 82.5 dB, this gives 109.98 fF and
 10.00 fF, where the ramp bench reads 109.98 fF and 10.01 fF. ``tests/test_pixel_benches.py`` runs
 both benches at tt through the project's own ngspice runner and holds the measured capacitance,
 and the slope of ``out`` between two points 50 us apart, within 0.5 % of the hand figure in each

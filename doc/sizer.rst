@@ -49,14 +49,18 @@ are errors that name the file and the key.
      - 1.65, 10
      - output swing above the reset level, which holds the margin over the specification's 1.5 V
    * - ``load_ff``
-     - 20
-     - ``out`` to ground, the hold capacitor switched in
+     - 12
+     - ``out`` to ground while the pixel resets, with ``sh`` low, so the hold capacitor is off
    * - ``detector_ff``, ``feedback_low_ff``, ``feedback_high_ff``
      - 100, 10, 100
      - detector capacitance and the two feedback capacitors
    * - ``settle_us``, ``settle_mv``, ``settle_factor``
      - 20, 2, 2
      - reset settling in 10 fF mode, with the factor held in hand
+   * - ``bright_na``, ``clamp_v``
+     - 1.5, -0.24
+     - detector current of an overexposure held through the reset (ten times the 10 fF ramp
+       current), and the voltage at which MR and MG hold ``in`` under it
    * - ``sigma_mv``
      - 5
      - detector-bias sigma from M1 and M4
@@ -64,14 +68,28 @@ are errors that name the file and the key.
 Rules
 -----
 
-**Current.** While MR joins ``in`` to ``out``, the amplifier is a diode with one pole at
-C / gm1, gm1 = ID / (eta VT) from ``physics.py``. C is the detector, the low feedback capacitor,
-the load and M1's own gate capacitance from the tables. The model closes the whole step from a
-saturated output (the supply) down to the reset level, to within ``settle_mv``, and the current is
-the least that does so in ``settle_us / settle_factor`` at the worst corner. The reference
-diode is made of D units of M4's size, with D the largest count whose unit current still meets the
-need, so the amplifier current is ``mirror_ratio`` times ``reference_na`` / D. The reference is
-never rescaled by the mirror ratio, so a doubled ratio doubles the current. A current over
+**Current.** The current is set by the reset after an overexposure, the slowest case of the
+``reset`` bench at two of the three corners. Before the reset ``in`` sits at ``clamp_v`` and
+``out`` at the supply. MR joins them at the charge-weighted mean of the detector and M1's gate at
+``clamp_v`` and of ``load_ff`` at the supply, below the reset level. M4's current less
+``bright_na`` then lifts the node until M1 takes over near the level. With x the node's distance
+from its level, C the detector, the load and M1's gate, and Is the amplifier current less the
+detector's,
+
+.. math::
+
+   C \frac{dx}{dt} = I_s \left(1 - e^{x / \eta V_T}\right)
+
+which takes C eta VT / Is times ln((exp(u0 / eta VT) - 1) / (exp(u1 / eta VT) - 1)) to close a
+step u0 below the level to u1 = ``settle_mv``. A small step settles as one pole at C / gm1 with
+gm1 = Is / (eta VT) from ``physics.py``, and a large one as the slew C u0 / Is plus about
+ln(eta VT / u1) time constants. The same law from above, where M1 pulls the node down ever faster,
+gives C eta VT / Is times ln((1 - exp(-u0 / eta VT)) / (1 - exp(-u1 / eta VT))). The low feedback
+capacitor does not count, because MR shorts it. The current is the least that meets
+``settle_us / settle_factor`` at the worst corner. The reference diode is made of D units of M4's
+size, with D the largest count whose unit current still meets the need, so the amplifier current is
+``mirror_ratio`` times ``reference_na`` / D. The reference is never rescaled by the mirror ratio,
+so a doubled ratio doubles the current. A current over
 ``current_na`` is a miss.
 
 **Matching.** The detector-bias sigma is M1's threshold term and M4's current error seen through
@@ -118,8 +136,8 @@ both ends of the swing. The lengths of M1 that were rejected are listed with the
 Results
 -------
 
-From ``make sizes`` on the committed intent and tables. The current is 100 nA / 13 = 7.69 nA,
-the least unit that settles the reset, which needs 7.37 nA at ss_hot.
+From ``make sizes`` on the committed intent and tables. The current is 100 nA / 10 = 10 nA, the
+least unit that settles the reset, which needs 9.29 nA at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +149,7 @@ the least unit that settles the reset, which needs 7.37 nA at ss_hot.
      - Units, fingers
    * - M1
      - nfet_g5v0d10v5
-     - 14.1
+     - 13.875
      - 0.5
      - 1, 5
    * - M2
@@ -141,19 +159,19 @@ the least unit that settles the reset, which needs 7.37 nA at ss_hot.
      - 1, 1
    * - M3
      - pfet_g5v0d10v5
-     - 2.43
+     - 3.16
      - 8
-     - 1, 1
+     - 1, 2
    * - M4
      - pfet_g5v0d10v5
-     - 1.425
+     - 1.365
      - 8
      - 1, 1
    * - PA, PM
      - pfet_g5v0d10v5
-     - 1.425
+     - 1.365
      - 8
-     - 13 and 32, 1
+     - 10 and 32, 1
    * - NB, NM
      - nfet_g5v0d10v5
      - 1.5
@@ -176,29 +194,29 @@ the least unit that settles the reset, which needs 7.37 nA at ss_hot.
      - Highest linear output (V)
      - Settling (us)
    * - tt, 27 C
-     - 123.1
-     - 81.70
-     - 7.321
-     - 0.430
-     - 2.892
-     - 8.17
+     - 161.0
+     - 82.50
+     - 9.575
+     - 0.446
+     - 2.852
+     - 7.96
    * - ss_hot, 85 C
-     - 104.8
-     - 81.82
-     - 7.414
-     - 0.340
-     - 2.835
-     - 9.58
+     - 137.0
+     - 82.78
+     - 9.688
+     - 0.358
+     - 2.791
+     - 7.19
    * - ff_cold, -40 C
-     - 155.2
-     - 82.14
-     - 7.168
-     - 0.544
-     - 2.958
-     - 6.52
+     - 203.4
+     - 82.80
+     - 9.390
+     - 0.556
+     - 2.925
+     - 9.15
 
-The predicted detector-bias sigma is 5.00 mV (M1 3.09 mV, M4 3.93 mV). The reference diode's term
-is 1.09 mV. It appears only where each Monte Carlo sample draws its own bias network, which the
+The predicted detector-bias sigma is 5.00 mV (M1 3.11 mV, M4 3.91 mV). The reference diode's term
+is 1.24 mV. It appears only where each Monte Carlo sample draws its own bias network, which the
 chip does not. M1 goes to the shortest table length because the weak-inversion law still holds
 there at this density. The gain target does not bind, since every M1 length of the benchmark's
 grid reads over 80 dB with 8 um cascodes.
@@ -241,8 +259,8 @@ runs it on the clean build before the sign-off, and a miss fails the target.
 
 The gm/ID line cannot be cancelled by any choice of current, and it is computed by the
 ``physics.py`` that the check loaded, whose path the check prints. A corner with no prediction or
-no result, an ngspice error and a line that cannot be read fail the check. The run of
-``make test`` in ``.ci/run`` on a fresh clone read:
+no result, an ngspice error and a line that cannot be read fail the check. ``make check`` on the
+build of the present intent read:
 
 .. list-table::
    :header-rows: 1
@@ -253,22 +271,22 @@ no result, an ngspice error and a line that cannot be read fail the check. The r
      - Gain predicted / simulated (dB)
      - Current predicted / simulated (nA)
    * - tt
-     - 123.14 / 126.30
-     - 16.818 / 17.310
-     - 81.70 / 81.98
-     - 7.321 / 7.296
+     - 161.04 / 165.33
+     - 16.819 / 17.302
+     - 82.50 / 82.65
+     - 9.575 / 9.554
    * - ss_hot
-     - 104.82 / 107.42
-     - 14.138 / 14.524
-     - 81.82 / 81.87
-     - 7.414 / 7.396
+     - 136.97 / 140.41
+     - 14.138 / 14.517
+     - 82.78 / 82.46
+     - 9.688 / 9.672
    * - ff_cold
-     - 155.24 / 158.59
-     - 21.658 / 22.255
-     - 82.14 / 82.08
-     - 7.168 / 7.126
+     - 203.38 / 208.11
+     - 21.658 / 22.244
+     - 82.80 / 82.84
+     - 9.390 / 9.356
 
-The fitted eta reads gm/ID 2.7 % to 2.8 % under ngspice at each corner, so the gm prediction is low by
+The fitted eta reads gm/ID 2.6 % to 2.8 % under ngspice at each corner, so the gm prediction is low by
 the same share. ``test_gm_prediction_by_hand_at_tt`` in ``tests/test_prediction.py`` recomputes the
 tt figure from the tt current, eta = 2.29879 from ``tables/eta.csv`` and kT/q at 27 C.
 
@@ -276,17 +294,65 @@ The fault ``eta_inverted`` writes eta in place of 1/eta in ``physics.gm_over_id`
 sizes the check's gm/ID line then reads +411 % to +414 % (eta squared, about 5.3), as
 ``test_eta_patch_fails_the_gm_over_id_line_on_the_built_sizes`` shows on a patched copy of the
 package. The sign-off's fault run does not reach the check, because ``make sizes`` refuses the
-patched law first. The law cuts the reset need by eta squared to 1.26 nA to 1.34 nA, which the
-100 nA reference serves only with 74 to 79 diode units, over the sizer's 64. The sign-off counts a
-failed build as no catch, so the fault stays listed in ``signoff/pending``.
+patched law first. The cascode rule then asks a gm/ID of 69.2 1/V at L = 8 um, which the tt table
+never reaches. The sign-off counts a failed build as no catch, so the fault stays listed in
+``signoff/pending``.
 
-The settling model was set beside two studies of the hand-sized core (M1 2/2, ideal 10 fF and
-100 fF, minimum reset switch, from 2.1 V at ss 85 C). It reads 26.4, 17.6, 10.5 and 6.6 us at 2, 3,
-5 and 8 nA. The study behind the work order read 22, 15, 9 and 5.6 us. The project's own deck,
-``studies/reset_settle.sp``, reads 10.05, 6.75, 4.05 and 2.52 us, because MR puts CF1's charge on
-the detector node and ``out`` starts about 27 mV from its level. The model is kept, because an
-overexposed pixel starts its reset with ``in`` below ground, where M1 is off and M4 slews the node
-up. The ``reset`` bench of the pixel will measure all three cases.
+Reset settling
+--------------
+
+The settling model is held against the pixel's ``reset`` bench. ``make check`` runs the bench at
+each corner (``akin-sizer settling``) and prints each case's time beside the predicted
+``settle_us``, and ``tests/test_settling.py`` holds the prediction within 30 % of the bench at the
+corner that sets ``settle_us``. The figures of that run, in us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - A
+     - B
+     - C
+     - C release
+     - ``settle_us``
+     - predicted
+   * - tt
+     - 2.18
+     - 4.49
+     - 6.96
+     - 4.93
+     - 6.96
+     - 7.96
+   * - ss_hot
+     - 2.62
+     - 5.42
+     - 5.25
+     - 5.65
+     - 5.65
+     - 7.19
+   * - ff_cold
+     - 1.89
+     - 3.91
+     - 8.63
+     - 4.28
+     - 8.63
+     - 9.15
+
+The prediction reads 6 % long at ff_cold, which sets both the current and ``settle_us``, 14 % long
+at tt and 27 % long at ss_hot, where the clamp (-0.17 V) and the joined start lie higher than the
+model's. The first model closed a step from the supply down to the reset level as one pole at
+C / gm1, with 20 fF of load and the low feedback capacitor. It read 8.2, 9.6 and 6.5 us at
+7.69 nA and set that current at ss_hot, while the bench read 10.95, 8.86 and 13.26 us there, case
+C being the slowest at every corner. With the present model the current is 10 nA (10 diode
+units), against 7.69 nA (13 units) before.
+
+Two older studies of the hand-sized core (M1 2/2, ideal 10 fF and 100 fF, minimum reset switch,
+from 2.1 V at ss 85 C) start above the level. The study behind the work order read 22, 15, 9 and
+5.6 us at 2, 3, 5 and 8 nA, and the project's own deck, ``studies/reset_settle.sp``, reads 10.05,
+6.75, 4.05 and 2.52 us, because MR puts CF1's charge on the detector node and ``out`` starts about
+27 mV from its level. Given the whole 1.5 V step from above, the model reads 13.9, 9.28, 5.58 and
+3.49 us. Both comparisons at 5 nA stay in ``tests/test_sizer.py`` as listed misses (-38 % and
++38 %).
 
 Benchmark
 ---------

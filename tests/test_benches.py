@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from akin_sizer.benches import BenchError, feedback_ff, mim_parameters, ramp_timing, render
+from akin_sizer.benches import BenchError, feedback_ff, mim_parameters, render
+from akin_sizer.benches import timing as benches_timing
 from akin_sizer.netlist import read_subcircuit
 from akin_sizer.ngspice import kit_root, spice_options
 from akin_sizer.sizes import Sizes, SizesError, read_sizes
@@ -21,13 +22,18 @@ def pixel(repo: Path) -> Path:
 
 
 @pytest.fixture(scope="module")
-def ramp(pixel: Path) -> dict:
-    return ramp_timing(pixel, kit_root())
+def timing(pixel: Path) -> dict:
+    return benches_timing(pixel, kit_root())
 
 
-def test_openloop_deck_from_the_sizes(repo: Path, sizes: Sizes, ramp: dict, tmp_path: Path):
+@pytest.fixture(scope="module")
+def ramp(timing: dict) -> dict:
+    return timing["ramp"]
+
+
+def test_openloop_deck_from_the_sizes(repo: Path, sizes: Sizes, timing: dict, tmp_path: Path):
     options = spice_options(repo / "signoff/pixel.toml")
-    written = render(sizes, repo / "templates", tmp_path, options, ramp)
+    written = render(sizes, repo / "templates", tmp_path, options, timing)
     deck = tmp_path / "amp_openloop.sp"
     assert deck in written and written == sorted(written)
 
@@ -69,8 +75,8 @@ def test_folder_without_templates_fails(sizes: Sizes, tmp_path: Path):
 
 
 def test_pixel_decks_place_the_pixel_with_the_ramp_currents(repo: Path, sizes: Sizes, ramp: dict,
-                                                            tmp_path: Path):
-    render(sizes, repo / "templates", tmp_path, "", ramp)
+                                                            timing: dict, tmp_path: Path):
+    render(sizes, repo / "templates", tmp_path, "", timing)
     openloop = (tmp_path / "openloop.sp").read_text()
     assert "Xdut in vdd vss vbp vbpc vbnc rst gsel gselb sh shb vhb rselb col pixel" in openloop
 
@@ -102,6 +108,23 @@ def test_ramp_timing_by_hand(ramp: dict):
     travel = 2.0 * 2.23 * 2.33 ** 2 * 1.1 / (1.5 * 9.99045 / 100)
     assert travel == pytest.approx(177.7, abs=0.1)
     assert ramp["stop_us"] == round(5 + 5 + travel)
+
+
+def test_reset_timing_by_hand(timing: dict, sizes: Sizes, repo: Path, tmp_path: Path):
+    # 10 times the 10 fF ramp current for 1 ms from the release at 5 us; case A's ramp starts
+    # 20 us after the release and needs at most 1.5 V on the cap-high 12.1 fF with 10 % more,
+    # 128.1 us; the reset after the overexposure is held 200 us and 50 us more
+    reset = timing["reset"]
+    assert reset["current_na"] == timing["ramp"]["current_low_na"]
+    assert reset["bright_na"] == pytest.approx(10 * 1.5 * 9.99045 / 100, rel=1e-6)
+    assert reset["find_us"] == round(25 + 1.5 * 2.23 * 2.33 ** 2 * 1.1 / (1.5 * 9.99045 / 100))
+    assert (reset["bright_end_us"], reset["again_us"], reset["stop_us"]) == (1005, 1025, 1255)
+
+    render(sizes, repo / "templates", tmp_path, "", timing)
+    lines = (tmp_path / "reset.sp").read_text().splitlines()
+    assert f"Ic inc sensec pwl(0 0 5u 0 5.01u {reset['bright_na']:.6g}n)" in lines
+    assert "tran 0.05u 1255u 0 0.05u" in lines
+    assert sum(line.startswith("Xbias") for line in lines) == 4
 
 
 def _kit_with(tmp_path: Path, text: str) -> Path:

@@ -52,12 +52,16 @@ def test_missing_or_garbled_sizes(repo, kit, program, tmp_path, text, message):
 
 def test_mirror_units_share_one_diffusion(repo, kit, program, edited_sizes, tmp_path):
     """Two units of M4, as a doubled mirror ratio gives, are drawn and wired as two fingers."""
+    widths, gates = [], []
+
     def double_m4(data):
         data["amplifier"][3]["units"] = 2
+        widths.append(data["amplifier"][3]["w_um"])
+        gates.append(sum(device["fingers"] * device["units"] for device in data["amplifier"]))
     sizes = edited_sizes(double_m4)
     run = draw(kit, program, repo, sizes, tmp_path / "devices")
     assert run.returncode == 0, run.stdout + run.stderr
-    assert "M4 pfet_g5v0d10v5 W=1.425 L=8.0 nf=2" in run.stdout
+    assert f"M4 pfet_g5v0d10v5 W={widths[0]:g} L=8.0 nf=2" in run.stdout
 
     output = tmp_path / "ctia_amp.gds"
     build(sizes, tmp_path / "devices", output, "sky130A")
@@ -67,4 +71,4 @@ def test_mirror_units_share_one_diffusion(repo, kit, program, edited_sizes, tmp_
     top = layout.top_cell()
     poly = db.Region(top.begin_shapes_rec(layout.find_layer(*DRAWING["poly"])))
     diff = db.Region(top.begin_shapes_rec(layout.find_layer(*DRAWING["diff"])))
-    assert (poly & diff).merged().count() == 5 + 1 + 1 + 2
+    assert (poly & diff).merged().count() == gates[0]

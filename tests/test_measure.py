@@ -228,8 +228,8 @@ def test_missing_signoff_dir_fails(monkeypatch, capsys):
     assert capsys.readouterr().err == "measure ramp: SIGNOFF_DIR is not set\n"
 
 
-@pytest.mark.parametrize("arguments, message", [([], "name exactly one bench (ramp)"),
-                                                (["noise"], "unknown bench 'noise' (ramp)"),
+@pytest.mark.parametrize("arguments, message", [([], "name exactly one bench (ramp, reset)"),
+                                                (["noise"], "unknown bench 'noise' (ramp, reset)"),
                                                 (["ramp", "reset"], "name exactly one bench")])
 def test_unknown_or_missing_bench_fails(arguments, message, capsys):
     assert measure.main(arguments) == 2
@@ -264,3 +264,215 @@ def test_unknown_bench_fails_from_the_repo_root(repo, tmp_path):
     result = run(repo, tmp_path, "noise")
     assert result.returncode != 0
     assert "unknown bench 'noise'" in result.stderr
+
+
+# reset bench
+
+EDGE_US = 10
+SAMPLE_US = 0.05
+LEVEL = 0.9
+STEP = 0.15
+TAU = 1.5e-6
+SETTLE = TAU * math.log(STEP / 2e-3)
+
+
+def decay(level=LEVEL, step=STEP, tau=TAU, slope=0.0):
+    """out at level plus step, decaying with tau from the edge, on a line of slope in V/s."""
+    def out(elapsed):
+        after = max(elapsed, 0.0)
+        return level + slope * after + step * math.exp(-after / tau)
+    return out
+
+
+def pulse(out, rising, length_us):
+    """Rows 0.05 us apart with rst crossing 1.65 V at 10 us over a 1 us edge, the data ending
+    length_us after it, and out(time after the edge)."""
+    rows = []
+    for index in range(round((EDGE_US + length_us) / SAMPLE_US) + 1):
+        moment = index * SAMPLE_US * 1e-6
+        elapsed = moment - EDGE_US * 1e-6
+        high = min(3.3, max(0.0, 1.65 + 3.3 * elapsed / 1e-6))
+        rows.append((moment, out(elapsed), 0.6, high if rising else 3.3 - high, 0.0))
+    return rows
+
+
+def asserted(out=None, held_us=200):
+    return pulse(out or decay(), True, held_us)
+
+
+def released(out=None, wait_us=60):
+    return pulse(out or decay(), False, wait_us)
+
+
+def bench(folder, **cases):
+    """The four reset files, each settling in SETTLE unless given as rows in cases; None leaves
+    a file out."""
+    for name in "abcd":
+        rows = cases.get(name, asserted() if name in "ac" else released())
+        if rows is not None:
+            names = f"time v(x{name}.out) v(in{name}) v(rst{name}) i(vsense{name})"
+            (folder / f"reset_{name}.txt").write_text(text(rows, names))
+    return folder
+
+
+def trace(rows):
+    return measure.Trace(*(list(column) for column in zip(*rows)))
+
+
+def test_assertion_settles_at_tau_log_step_over_band():
+    seconds, level, start = measure.after_reset(trace(asserted()))
+    assert seconds == pytest.approx(SETTLE, abs=SAMPLE_US * 1e-6)
+    assert level == pytest.approx(LEVEL, abs=1e-9)
+    assert start == pytest.approx(EDGE_US * 1e-6, rel=1e-9)
+
+
+def test_release_settles_at_tau_log_step_over_band():
+    seconds, drift = measure.after_release(trace(released()))
+    assert seconds == pytest.approx(SETTLE, abs=SAMPLE_US * 1e-6)
+    assert drift == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["assertion", "release"])
+def test_settling_counts_the_last_entry_into_the_band(rising):
+    """A 6 mV triangle peaking 20 us after the edge leaves the band again, and out is back
+    inside 2/3 us after its peak."""
+    def out(elapsed):
+        return decay()(elapsed) + 6e-3 * max(0.0, 1 - abs(elapsed - 20e-6) / 1e-6)
+
+    if rising:
+        seconds = measure.after_reset(trace(asserted(out)))[0]
+    else:
+        seconds = measure.after_release(trace(released(out)))[0]
+    assert seconds == pytest.approx(20e-6 + 2e-6 / 3, abs=1e-9)
+
+
+@pytest.mark.parametrize("slowest", "abcd")
+def test_settle_us_is_the_slowest_case(tmp_path, slowest):
+    slow = decay(tau=2 * TAU)
+    rows = asserted(slow) if slowest in "ac" else released(slow)
+    figures = dict(measure.reset(bench(tmp_path, **{slowest: rows})))
+    times = {name: figures[key] for name, key in zip("abcd", ["settle_a_us", "settle_b_us",
+                                                              "settle_c_us",
+                                                              "settle_c_release_us"])}
+    assert times[slowest] == pytest.approx(2e6 * SETTLE, abs=SAMPLE_US)
+    assert all(times[name] == pytest.approx(1e6 * SETTLE, abs=SAMPLE_US)
+               for name in times if name != slowest)
+    assert figures["settle_us"] == times[slowest]
+
+
+@pytest.mark.parametrize("microvolts_per_us", [20, 200, -200])
+def test_leaking_release_settles_to_its_line(tmp_path, microvolts_per_us):
+    rows = released(decay(slope=microvolts_per_us))
+    figures = dict(measure.reset(bench(tmp_path, b=rows)))
+    assert figures["settle_b_us"] == pytest.approx(1e6 * SETTLE, abs=SAMPLE_US)
+
+    # the line over the last 20 us rises by the slope times 20 us
+    assert figures["drift_b_mv"] == pytest.approx(microvolts_per_us * 20 * 1e-3, rel=1e-3)
+
+
+def ramping(elapsed):
+    return LEVEL + 5e3 * max(elapsed, 0.0)
+
+
+def ringing(elapsed):
+    return decay()(elapsed) + 10e-3 * math.sin(2 * math.pi * elapsed / 4e-6)
+
+
+@pytest.mark.parametrize("name, rows", [("a", asserted(ramping)), ("c", asserted(ringing)),
+                                        ("b", released(ringing)), ("d", released(ringing))],
+                         ids=["a_ramping", "c_ringing", "b_ringing", "d_ringing"])
+def test_trace_that_never_settles_fails_naming_its_case(tmp_path, name, rows):
+    path = tmp_path / f"reset_{name}.txt"
+    with pytest.raises(measure.MeasureError) as error:
+        dict(measure.reset(bench(tmp_path, **{name: rows})))
+    assert str(error.value).startswith(f"case {name.upper()} ({path}): out is ")
+    assert str(error.value).endswith("it never stays within 2 mV")
+
+
+@pytest.mark.parametrize("millivolts", [51, -51])
+def test_bright_level_far_from_the_reset_level_fails(tmp_path, millivolts):
+    folder = bench(tmp_path, c=asserted(decay(level=LEVEL + millivolts * 1e-3)))
+    offset = re.escape(f"{millivolts:+}.0 mV from case A's 0.9000 V, past 50 mV")
+    with pytest.raises(measure.MeasureError,
+                       match=rf"^case C \(.*reset_c\.txt\): the reset holds out .* {offset}"):
+        dict(measure.reset(folder))
+
+
+@pytest.mark.parametrize("millivolts", [49, -49])
+def test_bright_level_near_the_reset_level_passes(tmp_path, millivolts):
+    folder = bench(tmp_path, c=asserted(decay(level=LEVEL + millivolts * 1e-3)))
+    figures = dict(measure.reset(folder))
+    assert figures["bright_level_mv"] == pytest.approx(millivolts, abs=1e-6)
+    assert figures["reset_level_v"] == pytest.approx(LEVEL, abs=1e-9)
+
+
+RELEASE_LINES = text(released()).splitlines()
+
+
+@pytest.mark.parametrize("content, message", [
+    ("", "empty file"),
+    (RELEASE_LINES[0] + "\n", "no rows after the vector names"),
+    ("\n".join(RELEASE_LINES[:-1] + [" ".join(RELEASE_LINES[-1].split()[:4])]),
+     "line 1402: 4 fields where the header names 5"),
+    ("\n".join(RELEASE_LINES[:20] + [RELEASE_LINES[20].replace(RELEASE_LINES[20].split()[1],
+                                                                "0.9V")] + RELEASE_LINES[21:]),
+     "line 21: '0.9V' is not a number"),
+], ids=["empty", "header_only", "truncated", "garbled"])
+def test_broken_reset_file_fails_naming_the_file(tmp_path, monkeypatch, capsys, content,
+                                                  message):
+    bench(tmp_path)
+    path = tmp_path / "reset_b.txt"
+    path.write_text(content)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["reset"]) == 1
+    output = capsys.readouterr()
+    assert [line.split(" = ")[0] for line in output.out.splitlines()] \
+        == ["reset_level_v", "settle_a_us"]
+    assert output.err.count("\n") == 1
+    assert str(path) in output.err and message in output.err
+
+
+def test_broken_reset_file_names_its_case(tmp_path):
+    path = bench(tmp_path) / "reset_b.txt"
+    path.write_text("")
+    with pytest.raises(measure.MeasureError,
+                       match=rf"^case B: {re.escape(str(path))}: empty file$"):
+        dict(measure.reset(tmp_path))
+
+
+def test_short_reset_fails(tmp_path):
+    path = tmp_path / "reset_a.txt"
+    with pytest.raises(measure.MeasureError,
+                       match=rf"^case A \({re.escape(str(path))}\): the reset is held 150\.0 us "
+                             r"after 10\.000 us, short of 200 us$"):
+        dict(measure.reset(bench(tmp_path, a=asserted(held_us=150))))
+
+
+def test_release_wait_past_the_data_fails(tmp_path):
+    path = tmp_path / "reset_d.txt"
+    with pytest.raises(measure.MeasureError,
+                       match=rf"^case D \({re.escape(str(path))}\): the data end at 69 us, "
+                             r"before the 60 us wait after the release at 10\.000 us$"):
+        dict(measure.reset(bench(tmp_path, d=released(wait_us=59))))
+
+
+def test_reset_prints_its_figures_from_the_repo_root(repo, tmp_path):
+    result = run(repo, bench(tmp_path, d=released(decay(tau=2 * TAU))), "reset")
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    lines = [FIGURE.match(line) for line in result.stdout.splitlines()]
+    assert all(lines), result.stdout
+    printed = {line.group(1): float(line.group(2)) for line in lines}
+    assert list(printed) == ["reset_level_v", "settle_a_us", "settle_b_us", "drift_b_mv",
+                             "bright_level_mv", "settle_c_us", "settle_c_release_us",
+                             "drift_c_release_mv", "settle_us"]
+    assert printed["settle_us"] == pytest.approx(2e6 * SETTLE, abs=SAMPLE_US)
+
+
+def test_reset_without_case_c_fails_from_the_repo_root(repo, tmp_path):
+    result = run(repo, bench(tmp_path, c=None), "reset")
+    assert result.returncode == 1
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] \
+        == ["reset_level_v", "settle_a_us", "settle_b_us", "drift_b_mv"]
+    assert result.stderr == (f"measure reset: case C: {tmp_path / 'reset_c.txt'}: cannot read: "
+                             f"No such file or directory\n")

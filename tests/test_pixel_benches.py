@@ -4,9 +4,10 @@ from pathlib import Path
 import pytest
 
 from akin_sizer import measure, ngspice
-from akin_sizer.benches import feedback_ff, ramp_timing, render
+from akin_sizer.benches import feedback_ff, render, timing
 from akin_sizer.corners import read_corners
 from akin_sizer.prediction import read_figures
+from akin_sizer.settling import bench_text
 from akin_sizer.sizes import read_sizes
 
 DETECTOR_FF = 100
@@ -26,18 +27,14 @@ def benches(repo: Path, tmp_path_factory) -> Path:
     pixel = repo / "build/netlist/pixel.spice"
     options = ngspice.spice_options(repo / "signoff/pixel.toml")
     render(read_sizes(repo / "build/sizes/pixel.json"), repo / "templates", base / "benches",
-           options, ramp_timing(pixel, ngspice.kit_root()))
+           options, timing(pixel, ngspice.kit_root()))
     corner = next(corner for corner in read_corners(repo / "signoff/pixel.limits.toml")
                   if corner.name == "tt")
 
     def run(name: str, figures: tuple[str, ...] = ()) -> tuple[Path, dict[str, float]]:
         folder = base / name
         if not folder.is_dir():
-            title, _, body = (base / "benches" / f"{name}.sp").read_text().partition("\n")
-            text = "\n".join([title, ngspice.model_header(corner),
-                              f".option seed={ngspice.SEED}", f".param vdd={corner.vdd:g}",
-                              f".temp {corner.temp_c:g}", f".include {pixel}", body])
-            ngspice.run(text, folder)
+            ngspice.run(bench_text(base / "benches" / f"{name}.sp", corner, pixel), folder)
         return folder, read_figures((folder / "run.log").read_text(), figures)
     return run
 

@@ -6,9 +6,9 @@ designs through schematic, layout and sign-off. The first design is a CTIA pixel
 "Design of ultra-low-power readout circuit for 1024x1024 UV AlGaN focal plane arrays". The device tables
 with the fitted slope factor, the sizer with its prediction check and the amplifier core `ctia_amp`,
 whose schematic, testbench and layout are generated from the sizes, are built now, and so is the
-pixel's schematic with its open-loop and ramp testbenches. Each is described in `doc/` ("Device
-tables and the slope factor", "Sizer", "Amplifier core ctia_amp", "CTIA pixel"). The pixel's
-layout and its reset, readout and noise testbenches, the column buffer and the bias DAC follow,
+pixel's schematic with its open-loop, ramp and reset testbenches. Each is described in `doc/`
+("Device tables and the slope factor", "Sizer", "Amplifier core ctia_amp", "CTIA pixel"). The
+pixel's layout and its readout and noise testbenches, the column buffer and the bias DAC follow,
 and `signoff/pending` lists every part and specification row that is not built or not met yet.
 
 ## Prerequisites
@@ -50,7 +50,7 @@ Narrower targets remake one step and never start the sign-off:
 | `make schematic` | `build/xschem/ctia_amp.sch` and its symbol from the sizes, and through xschem `build/netlist/ctia_amp.spice` and `build/netlist/pixel.spice` (the drawn `xschem/pixel.sch` around the generated amplifier) |
 | `make benches` | `build/benches/*.sp` from `templates/*.sp.j2`, the sizes and the pixel's capacitors |
 | `make layout` | device cells in `build/devices/` and `build/gds/ctia_amp.gds`, both from the sizes |
-| `make check` | the guard-ring continuity check on the built layout, and the prediction check of the built sizes against ngspice at every corner |
+| `make check` | the guard-ring continuity check on the built layout, the prediction check of the built sizes against ngspice at every corner, and a table of the reset bench's cases at every corner beside the sizer's settling time |
 | `make refresh` | copies `build/tables/` over the committed `tables/`, and the generated schematic and symbol over `xschem/`; no other target writes them |
 
 The sign-off compares the committed schematic and symbol with the ones just built, so a change of
@@ -61,7 +61,8 @@ The steps can also be run alone from the project's root, for example
 `... fit` (eta and the check), `... compare tables build/tables`, `... size design/pixel.toml`,
 `... schematic build/sizes/pixel.json`, `... benches build/sizes/pixel.json` and
 `... check-prediction build/sizes/pixel.json` (the sizer's gm, gm/ID, gain and current against
-ngspice, described in "Sizer", section "Prediction check").
+ngspice, described in "Sizer", section "Prediction check") and `... settling build/sizes/pixel.json`
+(the reset bench beside the sizer's settling time, section "Reset settling").
 Always call the package this way from the project's root: the editable install maps `akin_sizer`
 to the checkout it was made from, so the `akin-sizer` console script run in another copy of the
 project loads that checkout's code.
