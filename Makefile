@@ -107,6 +107,7 @@ $(GDS): $(DEVICES)/.drawn $(wildcard akin_sizer/layout/*.py) akin_sizer/sizes.py
 # the project's own checks, on the clean build
 check: views | $(STAMP)
 	$(RUN) -m akin_sizer.layout.ring $(GDS)
+	for layout in $(BUILD)/gds/*.gds; do $(RUN) -m akin_sizer.layout.rules $$layout || exit 1; done
 	$(RUN) -m akin_sizer.cli check-prediction $(SIZES) --workers $(WORKERS) \
 	    --runs $(BUILD)/runs/prediction
 	$(RUN) -m akin_sizer.cli settling $(SIZES) --workers $(WORKERS) --runs $(BUILD)/runs/settling

@@ -125,6 +125,16 @@ licons, li1 and met1) surrounds all four devices and ties the substrate to ``vss
 thick-oxide marker shape covers the whole cell, because DRC fails where the marker's edge crosses
 a device. Signals leave the ring on met2. The cell measures 30.12 um by 10.40 um (313.3 um2).
 
+Magic writes the tip implant (hvntm, 125/20) of each nfet into the device cells. The sign-off's
+KLayout deck checks only hvntm's width and spacing, and Magic ignores hvntm when it reads GDS and
+grows it back from the device layers, so neither would see a missing implant. The project's own
+check, ``python -m akin_sizer.layout.rules GDS [CELL]``, flattens the cell and holds rule hvntm.3
+alone: hvntm must enclose every n+ diffusion (diff under nsdm and hvi, outside nwell) by
+0.185 um. It prints one line per diffusion and, for a miss, each short edge or uncovered area in
+um. ``make check`` runs it on every layout in ``build/gds/``. On the clean build both nfet
+diffusions (M1 at 14.685 um to 18.925 um, M2 at 20.045 um to 28.625 um) are enclosed by exactly
+0.185 um.
+
 Testbench
 ---------
 
@@ -193,8 +203,11 @@ check alone. The figures below are from the same run.
    * - ``guard_ring_gap``: 1 um cut from the ring in the built GDS
      - ``tests/faults/cut_ring.py``
      - Caught by the ring check (``ring: open``).
+   * - ``missing_tip_implant``: the hvntm shape over M1 removed from a flattened copy of the
+       built GDS
+     - ``tests/faults/drop_tip_implant.py``
+     - Caught by the hvntm.3 check (``rules: hvntm.3 broken``).
 
 The doubled mirror stays under the limit because the sizer sets the current from the reset
 settling need, 10 nA by design and 9.35 nA to 9.67 nA as drawn, and twice that is still under
-20 nA. The design is not made weaker to
-catch it.
+20 nA. The design is not made weaker to catch it.

@@ -382,6 +382,12 @@ Findings of the review of the reset, readout and noise work orders
        ring check, because the sign-off's KLayout deck checks hvntm width and spacing only and
        Magic ignores HVNTM when it reads GDS.
      - breaks a requirement
-     - An own check of hvntm.3 on every built layout, a 'tool:' pending row and a planted fault
-       that removes the implant.
-     - Not built yet.
+     - An own check of hvntm.3 (``akin_sizer.layout.rules``) on every built layout, a 'tool:'
+       pending row (``rules:pixel:hvntm_3``) and a planted fault that removes the implant.
+     - ``make check`` runs the check on ``build/gds/ctia_amp.gds`` in every CI run, where both
+       nfet diffusions are enclosed by 0.185 um. ``tests/test_rules.py`` draws its own cases
+       (0.185 um passes and 0.180 um fails on each side, an nfet without hvntm fails, a pfet
+       without it passes, the broken one of two devices is named in either drawing order, a
+       nested cell is flattened, and a missing file, a missing cell and a garbled file fail),
+       and removes the implant over M1 and over M2 in copies of the build, each of which fails.
+       The sign-off's fault ``missing_tip_implant`` is caught.

@@ -1,0 +1,108 @@
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from .layers import DRAWING
+
+RULE = "hvntm.3"
+ENCLOSURE_UM = 0.185
+
+
+class RulesError(Exception):
+    pass
+
+
+def load(path: Path | str, cell_name: str | None = None) -> tuple[db.Layout, db.Cell]:
+    """The layout and its named cell, or its only top cell, flattened."""
+    path = Path(path)
+    if not path.is_file():
+        raise RulesError(f"layout {path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RulesError(f"cannot read {path}: {error}") from None
+    if cell_name is None:
+        tops = list(layout.top_cells())
+        if len(tops) != 1:
+            raise RulesError(f"{path} has {len(tops)} top cells; name one")
+        cell = tops[0]
+    else:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise RulesError(f"{path} has no cell {cell_name}")
+    cell.flatten(-1, True)
+    return layout, cell
+
+
+def region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
+    index = layout.find_layer(*DRAWING[name])
+    return db.Region() if index is None else db.Region(cell.shapes(index))
+
+
+def n_diffusions(layout: db.Layout, cell: db.Cell) -> list[db.Polygon]:
+    """n+ diffusion of the thick-oxide nfets: diff under nsdm and hvi, outside nwell."""
+    found = ((region(layout, cell, "diff") & region(layout, cell, "nsdm")
+              & region(layout, cell, "hvi")) - region(layout, cell, "nwell")).merged()
+    return sorted(found.each(), key=lambda polygon: (polygon.bbox().left,
+                                                      polygon.bbox().bottom))
+
+
+def um(box: db.Box, dbu: float) -> str:
+    box = box.to_dtype(dbu)
+    return f"({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) um"
+
+
+def check(path: Path | str, cell_name: str | None = None) -> tuple[str, list[tuple[bool, str]]]:
+    """hvntm.3 on every thick-oxide n+ diffusion: one (passed, text) line per diffusion, with
+    each place where the enclosure is short or missing."""
+    layout, cell = load(path, cell_name)
+    diffusions = n_diffusions(layout, cell)
+    if not diffusions:
+        raise RulesError(f"{cell.name} in {path} has no n+ diffusion under hvi outside nwell, "
+                         f"so {RULE} has nothing to check")
+    implant = region(layout, cell, "hvntm")
+    distance = round(ENCLOSURE_UM / layout.dbu)
+
+    results = []
+    for diffusion in diffusions:
+        alone = db.Region(diffusion)
+        places = []
+        for uncovered in (alone - implant).merged().each():
+            places.append(f"no hvntm over {um(uncovered.bbox(), layout.dbu)}")
+        for pair in alone.enclosed_check(implant, distance).each():
+            places.append(f"enclosed by {pair.distance() * layout.dbu:.3f} um at "
+                          f"{um(pair.first.bbox(), layout.dbu)}")
+        where = f"n+ diffusion at {um(diffusion.bbox(), layout.dbu)}"
+        if places:
+            results.extend((False, f"{where}: {place}") for place in places)
+        else:
+            results.append((True, f"{where} enclosed by at least {ENCLOSURE_UM:.3f} um"))
+    return cell.name, results
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m akin_sizer.layout.rules")
+    parser.add_argument("gds", type=Path)
+    parser.add_argument("cell", nargs="?")
+    args = parser.parse_args(argv)
+    try:
+        name, results = check(args.gds, args.cell)
+    except RulesError as error:
+        print(f"rules: {error}", file=sys.stderr)
+        return 2
+    print(f"rules: {RULE} alone, hvntm (125/20) around every n+ diffusion (65/20 under 93/44 and "
+          f"75/20, outside 64/20) of {name}, flattened, by {ENCLOSURE_UM:.3f} um")
+    for passed, text in results:
+        print(f"rules {RULE} {'pass' if passed else 'FAIL'}  {text}")
+    if all(passed for passed, _ in results):
+        print(f"rules: {RULE} met in {args.gds}")
+        return 0
+    print(f"rules: {RULE} broken in {args.gds}")
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
