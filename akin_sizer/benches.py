@@ -27,6 +27,20 @@ BRIGHT_US = 1000
 HOLD_US = 20
 RESET_STEP_US = 0.05
 
+# readout in 110 fF mode: the column line of 1024 rows at the 18 um pitch in met2, 0.3 um wide,
+# with the kit's cap-high extraction rules (23.5 aF/um2 and 46.0 aF/um per edge, 1.83 pF), and the
+# sources of the 1022 followers not on the bench (about 0.7 fF each at 0 V); each pixel is read for
+# 10 us, and vhb is lifted 1 V
+ROWS = 1024
+COLUMN_PF = 2.5
+SINK_UA = 1.0
+SINK_W_UM = 5.0
+SINK_L_UM = 2.0
+SAMPLE_US = 5
+READ_US = 10
+LIFT_V = 1.0
+READOUT_STEP_US = 0.02
+
 # the stop time allows this much device and wiring capacitance beyond the drawn capacitors
 WIRING = 1.1
 
@@ -118,9 +132,31 @@ def reset_timing(pixel: Path, kit: Path, ramp: dict[str, float]) -> dict[str, fl
             "again_us": again_us, "step_us": RESET_STEP_US, "stop_us": stop_us}
 
 
+def readout_timing(pixel: Path, kit: Path, ramp: dict[str, float]) -> dict[str, float]:
+    """Times (us), currents and the column of the readout bench: B ramps in 110 fF mode with the
+    ramp bench's current, both pixels sample, and B then A are read."""
+    current = ramp["current_high_na"]
+    ramp_us = RELEASE_US + DARK_US
+    find_us = round(ramp_us + RAMP_V * feedback_ff(pixel, kit, "high")["high"] * WIRING / current)
+    sample_us = find_us + SAMPLE_US
+    open_us = sample_us + SAMPLE_US
+    read_b_us = open_us + 3
+    read_a_us = read_b_us + READ_US
+    end_us = read_a_us + READ_US
+    return {"release_us": RELEASE_US, "edge_us": EDGE_US, "ramp_us": ramp_us,
+            "current_na": current, "swing_v": RAMP_V, "find_us": find_us,
+            "sample_us": sample_us, "open_us": open_us, "lift_us": open_us + 1,
+            "lift_v": LIFT_V, "free_us": open_us + 1, "read_b_us": read_b_us,
+            "read_a_us": read_a_us, "end_us": end_us, "stop_us": end_us + 1,
+            "step_us": READOUT_STEP_US, "rows": ROWS, "column_pf": COLUMN_PF,
+            "sink_ua": SINK_UA, "sink_w_um": SINK_W_UM, "sink_l_um": SINK_L_UM,
+            "logic_v": 1.65}
+
+
 def timing(pixel: Path, kit: Path) -> dict[str, dict[str, float]]:
     ramp = ramp_timing(pixel, kit)
-    return {"ramp": ramp, "reset": reset_timing(pixel, kit, ramp)}
+    return {"ramp": ramp, "reset": reset_timing(pixel, kit, ramp),
+            "readout": readout_timing(pixel, kit, ramp)}
 
 
 def render(sizes: Sizes, templates: Path, output: Path, options: str,

@@ -15,6 +15,11 @@ LINE_S = 20e-6
 LONG_RESET_S = 200e-6
 BAND_V = 2e-3
 LEVEL_V = 50e-3
+READOUT_COLUMNS = ("time", "col", "out_a", "out_b", "hold_a", "hold_b", "rselb_a", "rselb_b",
+                   "sh")
+READ_MARGIN_S = 0.1e-6
+SETTLED_S = 1e-6
+SETTLED_V = 1e-3
 WINDOW_V = 1.5
 SWING_NONLINEARITY = 0.01
 BISECTIONS = 50
@@ -53,8 +58,14 @@ MODES = (Mode("ramp_high.txt", "swing_v", "inl_pct", "vdet_move_mv", "capacitanc
 # wrdata files
 
 def read_wrdata(path: Path) -> Trace:
-    """An ngspice wrdata file of time, out, in, rst and idet, written with wr_singlescale and
-    wr_vecnames."""
+    """An ngspice wrdata file of time, out, in, rst and idet."""
+    return Trace(*read_columns(path, COLUMNS))
+
+
+def read_columns(path: Path, columns: tuple[str, ...], minimum: int = MINIMUM_ROWS) \
+        -> list[list[float]]:
+    """The columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, the
+    scale (time or frequency) first and rising."""
     try:
         lines = path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
@@ -64,20 +75,20 @@ def read_wrdata(path: Path) -> Trace:
         raise MeasureError(f"{path}: empty file")
 
     names = lines[0].split()
-    if len(names) != len(COLUMNS):
+    if len(names) != len(columns):
         raise MeasureError(f"{path} line 1: {len(names)} vector names where "
-                           f"{len(COLUMNS)} were written ({', '.join(COLUMNS)})")
-    if names[0].lower() != "time":
-        raise MeasureError(f"{path} line 1: the first vector is {names[0]!r}, not time")
+                           f"{len(columns)} were written ({', '.join(columns)})")
+    if names[0].lower() != columns[0]:
+        raise MeasureError(f"{path} line 1: the first vector is {names[0]!r}, not {columns[0]}")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
         if not words:
             continue
-        if len(words) != len(COLUMNS):
+        if len(words) != len(columns):
             raise MeasureError(f"{path} line {number}: {len(words)} fields where the header "
-                               f"names {len(COLUMNS)}")
+                               f"names {len(columns)}")
         row = []
         for word in words:
             try:
@@ -88,15 +99,15 @@ def read_wrdata(path: Path) -> Trace:
                 raise MeasureError(f"{path} line {number}: {word!r} is not finite")
             row.append(value)
         if rows and row[0] <= rows[-1][0]:
-            raise MeasureError(f"{path} line {number}: time {row[0]:g} s does not follow "
-                               f"{rows[-1][0]:g} s")
+            raise MeasureError(f"{path} line {number}: {columns[0]} {row[0]:g} does not follow "
+                               f"{rows[-1][0]:g}")
         rows.append(row)
 
     if not rows:
         raise MeasureError(f"{path}: no rows after the vector names")
-    if len(rows) < MINIMUM_ROWS:
-        raise MeasureError(f"{path}: {len(rows)} rows, fewer than {MINIMUM_ROWS}")
-    return Trace(*(list(column) for column in zip(*rows)))
+    if len(rows) < minimum:
+        raise MeasureError(f"{path}: {len(rows)} rows, fewer than {minimum}")
+    return [list(column) for column in zip(*rows)]
 
 
 # samples
@@ -150,11 +161,12 @@ def mean(time: list[float], values: list[float]) -> float:
 
 # release and window
 
-def edge(time: list[float], reset: list[float], rising: bool) -> float:
-    """The last crossing of rst through half its peak, rising or falling."""
+def edge(time: list[float], reset: list[float], rising: bool, name: str = "rst") -> float:
+    """The last crossing of a control (rst unless named) through half its peak, rising or
+    falling."""
     peak = max(reset)
     if peak <= 0:
-        raise MeasureError("rst never rises above 0 V")
+        raise MeasureError(f"{name} never rises above 0 V")
     level = peak / 2
     for index in range(len(time) - 1, 0, -1):
         before, after = reset[index - 1], reset[index]
@@ -162,7 +174,7 @@ def edge(time: list[float], reset: list[float], rising: bool) -> float:
             return time[index - 1] + (before - level) / (before - after) \
                 * (time[index] - time[index - 1])
     sense = "rises" if rising else "falls"
-    raise MeasureError(f"rst never {sense} through {level:g} V, half its peak")
+    raise MeasureError(f"{name} never {sense} through {level:g} V, half its peak")
 
 
 def release(time: list[float], reset: list[float]) -> float:
@@ -319,6 +331,59 @@ def after_release(trace: Trace) -> tuple[float, float]:
                    lambda moment: centre + rate * (moment - middle)), rate * LINE_S
 
 
+# readout
+
+def read_window(time: list[float], rselb: list[float], name: str) -> tuple[float, float]:
+    """The last window in which rselb is asserted (low)."""
+    start = edge(time, rselb, rising=False, name=name)
+    end = edge(time, rselb, rising=True, name=name)
+    if end <= start:
+        raise MeasureError(f"{name} falls at {start * 1e6:.3f} us and does not rise again")
+    return start, end
+
+
+def reading(time: list[float], col: list[float], end: float, name: str) -> float:
+    """col just before the read ends; it must have moved at most 1 mV over the microsecond
+    before."""
+    at = end - READ_MARGIN_S
+    settle = clip(Trace(time, col, col, col, col), at - SETTLED_S, at).out
+    moved = max(settle) - min(settle)
+    if moved > SETTLED_V:
+        raise MeasureError(f"col moves {moved * 1e3:.2f} mV in the last {SETTLED_S * 1e6:g} us of "
+                           f"the read through {name} before {end * 1e6:.3f} us, more than "
+                           f"{SETTLED_V * 1e3:g} mV: read before col has settled")
+    return interpolate(time, col, at)
+
+
+def readout(folder: Path) -> Iterator[tuple[str, float]]:
+    """Figures of the readout bench: B, sampled at the top of the window, is read first, then A,
+    sampled dark."""
+    path = folder / "readout.txt"
+    time, col, out_a, out_b, hold_a, hold_b, rselb_a, rselb_b, sh = read_columns(
+        path, READOUT_COLUMNS)
+    try:
+        opened = edge(time, sh, rising=False, name="sh")
+        yield "out_low_v", interpolate(time, out_a, opened)
+        yield "out_high_v", interpolate(time, out_b, opened)
+        start_b, end_b = read_window(time, rselb_b, "rselb of B")
+        start_a, end_a = read_window(time, rselb_a, "rselb of A")
+        if not opened < start_b < end_b <= start_a < end_a:
+            raise MeasureError(f"the reads of B ({start_b * 1e6:.3f} us to {end_b * 1e6:.3f} us) "
+                               f"and A ({start_a * 1e6:.3f} us to {end_a * 1e6:.3f} us) do not "
+                               f"follow each other after sh opens at {opened * 1e6:.3f} us")
+        # each hold is taken where its column reading is, because the follower's gate follows
+        # its source through CGS while the row is read
+        high = reading(time, col, end_b, "B")
+        yield "hold_high_v", interpolate(time, hold_b, end_b - READ_MARGIN_S)
+        yield "col_high_v", high
+        low = reading(time, col, end_a, "A")
+        yield "hold_low_v", interpolate(time, hold_a, end_a - READ_MARGIN_S)
+        yield "col_low_v", low
+        yield "col_span_v", high - low
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
 # benches
 
 def ramp_figures(trace: Trace, mode: Mode) -> Iterator[tuple[str, float]]:
@@ -383,7 +448,70 @@ def reset(folder: Path) -> Iterator[tuple[str, float]]:
     yield "settle_us", 1e6 * max(times.values())
 
 
-BENCHES = {"ramp": ramp, "reset": reset}
+# noise
+
+NOISE_BAND_HZ = (1e2, 1e8)
+NOISE_PROBE_HZ = 1e3
+NOISE_POINTS_PER_DECADE = 20
+NOISE_COLUMNS = ("frequency", "onoise_spectrum")
+FEEDBACK_COLUMNS = ("frequency", "transimpedance")
+
+
+def band_power(path: Path) -> float:
+    """Output noise power (V^2) over the band, by the trapezoid rule on the density, which the
+    deck writes in V^2/Hz."""
+    frequency, density = read_columns(path, NOISE_COLUMNS, minimum=2)
+    low, high = NOISE_BAND_HZ
+    if not math.isclose(frequency[0], low, rel_tol=ROUNDING):
+        raise MeasureError(f"{path}: the table starts at {frequency[0]:g} Hz, not at the band's "
+                           f"lower edge of {low:g} Hz")
+    if not math.isclose(frequency[-1], high, rel_tol=ROUNDING):
+        raise MeasureError(f"{path}: the table ends at {frequency[-1]:g} Hz, not at the band's "
+                           f"upper edge of {high:g} Hz")
+
+    widest = max(after / before for before, after in zip(frequency, frequency[1:]))
+    if widest > 10 ** (1 / NOISE_POINTS_PER_DECADE) * (1 + ROUNDING):
+        raise MeasureError(f"{path}: a step of {widest:.4g} times the frequency, coarser than "
+                           f"{NOISE_POINTS_PER_DECADE} points per decade")
+
+    # a fully-on nfet_g5v0d10v5 has negative thermal noise in the kit, and a density below zero
+    # means such a device outweighs the rest
+    for hertz, value in zip(frequency, density):
+        if value < 0:
+            raise MeasureError(f"{path}: the density is {value:g} V^2/Hz at {hertz:g} Hz, "
+                               f"below zero")
+
+    return math.fsum((density[index - 1] + density[index]) / 2
+                     * (frequency[index] - frequency[index - 1])
+                     for index in range(1, len(frequency)))
+
+
+def feedback_capacitance(path: Path) -> float:
+    """The feedback capacitance (F) from the transimpedance |v(out)| / I read at the probe
+    frequency, 1 / (2 pi f |Z|)."""
+    frequencies, transimpedances = read_columns(path, FEEDBACK_COLUMNS, minimum=1)
+    if len(frequencies) != 1:
+        raise MeasureError(f"{path}: {len(frequencies)} rows where the AC run writes one")
+    frequency, transimpedance = frequencies[0], transimpedances[0]
+    if not math.isclose(frequency, NOISE_PROBE_HZ, rel_tol=ROUNDING):
+        raise MeasureError(f"{path}: read at {frequency:g} Hz, not at {NOISE_PROBE_HZ:g} Hz")
+    if transimpedance <= 0:
+        raise MeasureError(f"{path}: the transimpedance is {transimpedance:g} ohm, not above "
+                           f"zero")
+    return 1 / (2 * math.pi * frequency * transimpedance)
+
+
+def noise(folder: Path) -> Iterator[tuple[str, float]]:
+    """Figures of the noise bench: the output rms over the band, the feedback capacitance and
+    their product in electrons."""
+    volts = math.sqrt(band_power(folder / "noise_out.txt"))
+    yield "noise_v", volts
+    farads = feedback_capacitance(folder / "noise_feedback.txt")
+    yield "feedback_ff", 1e15 * farads
+    yield "noise_e", volts * farads / ELECTRON_C
+
+
+BENCHES = {"ramp": ramp, "reset": reset, "readout": readout, "noise": noise}
 
 
 def main(argv: list[str] | None = None) -> int:

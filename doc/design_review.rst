@@ -27,7 +27,11 @@ Findings of the first review
        on the follower's drain side. A ``readout`` bench with an nfet column sink and the rows
        ``col_low_v`` (at least 0.2 V) and ``col_span_v`` (at least 1.05 V).
      - The follower, CH on ``vhb`` and the PMOS row select are in the pixel schematic (see "CTIA
-       pixel", section "Devices"). The ``readout`` bench and its rows are not built yet.
+       pixel", section "Devices"). The ``readout`` bench of the sign-off run of ``make test``
+       lifts ``vhb`` by 1 V after sampling and reads ``col_low_v`` of 0.382, 0.335 and 0.442 V
+       and ``col_span_v`` of 1.448, 1.333 and 1.513 V at tt, ss_hot and ff_cold on the schematic,
+       with a 1 uA nfet mirror as the column sink. ``tests/test_readout.py`` holds the tt span
+       within 5 % of the holds' movement times the follower's gain from the operating point.
    * - R2
      - With ``rselb`` off an ideal column sink pulls ``col`` below ground and draws about 1 uA
        from ``vdd`` through the follower, and a shared bias supply adds 10 nA to 30 nA, so the
@@ -217,8 +221,9 @@ when they were reported.
        pixel on the same column.
      - ``studies/sample_col.sp`` (tt, 27 C, MF 2/1, 25 fF hold, 2.15 V sampled) reads 2.336 V on
        ``hold`` after sampling with ``col`` at 0 V and 2.060 V with ``col`` at 1.8 V, both read
-       with ``col`` at 1.0 V. The case holds. The pixel is not built yet, and the case is on the
-       pending list under ``benches:pixel:noise``, with the readout bench.
+       with ``col`` at 1.0 V. The case holds. The ``readout`` bench runs two pixels on one
+       ``col``, holds ``col`` at ground with every ``rselb`` high until ``sh`` has opened, and
+       reads the bright pixel first and then the dark one, both as in the rows above.
    * - S2
      - CI ran the project's own checks only as catchers of planted faults, so a broken ring on
        the clean design could ship while its planted copy counted as caught.
@@ -340,7 +345,9 @@ Findings of the review of the reset, readout and noise work orders
      - blocks sign-off
      - The locked list holds ``pixel:spec:col_low_v`` and ``pixel:spec:col_span_v`` until the
        layout exists, and the schematic items must be met.
-     - The ``readout`` bench is not built yet.
+     - The rows ``col_low_v`` and ``col_span_v`` of ``signoff/pixel.toml`` fail on the pixel
+       until the layout exists and stand in ``signoff/pending``. Their schematic items are met in
+       the sign-off run of ``make test`` (least margins 0.135 V and 0.283 V, both at ss_hot).
    * - R22
      - With a 150 nA overexposure left on through the reset, M4 cannot lift ``in``, and case C
        took the junction clamp as its settled level, so a pixel that never resets passed.
@@ -369,14 +376,17 @@ Findings of the review of the reset, readout and noise work orders
      - blocks sign-off
      - The hand figure multiplies the input noise by the whole capacitance on ``in`` over q,
        with CH on ``out`` or off alike in bench and hand figure.
-     - The ``noise`` bench is not built yet.
+     - The ``noise`` bench of the sign-off run of ``make test`` reads 152.5, 154.0 and 130.4 e-
+       at tt, ss_hot and ff_cold with CH off ``out``. The hand figure at tt, with CH off as well,
+       is 181.6 e-, and ``tests/test_noise.py`` holds the bench within 30 % of it (16 % under).
    * - R25
      - A crosstalk row between two pixels on one column could not fail, because with ``col``
        held at ground while sampling the first pixel's ``hold`` keeps fixed charge.
      - minor
      - No such row. Two pixels stay on the column as its load, and the sampling rule belongs to
        the column timing.
-     - The ``readout`` bench is not built yet.
+     - The ``readout`` bench carries both pixels on ``col`` with its 2.5 pF, and has no
+       crosstalk row.
    * - R26
      - Removing the ``hvntm`` shape over M1 or M2 of the built amplifier passes DRC, LVS and the
        ring check, because the sign-off's KLayout deck checks hvntm width and spacing only and

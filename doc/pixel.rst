@@ -121,8 +121,9 @@ The ports are in this order in the subcircuit and the symbol.
 Testbenches
 -----------
 
-``make benches`` renders ``templates/openloop.sp.j2``, ``templates/ramp.sp.j2`` and
-``templates/reset.sp.j2`` into ``build/benches/``. Each bench feeds the pixel's ``vdd`` from its own source and the sizer's bias
+``make benches`` renders ``templates/openloop.sp.j2``, ``templates/ramp.sp.j2``,
+``templates/reset.sp.j2``, ``templates/readout.sp.j2`` and ``templates/noise.sp.j2`` into
+``build/benches/``. Each bench feeds the pixel's ``vdd`` from its own source and the sizer's bias
 network, with its ideal reference current, from another. The detector is an ideal current source
 from ``in`` to a detector common node at ground, with 100 fF across it. No column load is placed,
 ``rselb`` is high and ``sh`` is low. The sources, the detector, the servo and the bias network are
@@ -214,6 +215,58 @@ over its 20 us (``drift_b_mv``, ``drift_c_release_mv``). A trace that leaves the
 last 20 us of its window, a case C level more than 50 mV from case A's and a file that cannot be
 read each fail, with the case named.
 
+``readout`` places two pixels in 110 fF mode on one ``col``, so the pixel that is not read loads
+the column as on the chip. Pixel A stays dark. Pixel B ramps with the ``ramp`` bench's 110 fF
+current until its ``out`` is 1.5 V above its level when the ramp started, found by a first pass,
+and then holds. ``col`` carries 2.5 pF for the column line: 1024 rows at the 18 um pitch in met2
+0.3 um wide, with the kit's cap-high extraction rules (23.5 aF/um2 and 46.0 aF/um per edge,
+1.83 pF), and the sources of the 1022 followers not on the bench (about 0.7 fF each). The column
+sink is a bench mirror of two nfet_g5v0d10v5 (5/2) fed by an ideal 1 uA reference. The bench
+drives the pixels' shared controls as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (us)
+     - Event
+   * - 0 to 5
+     - both pixels in reset; every ``rselb`` high and ``col`` held at ground by a bench switch
+       until ``sh`` has opened
+   * - 25
+     - B's detector current on, off again where B's ``out`` is 1.5 V above its level (about
+       127 us at tt)
+   * - 157 to 162
+     - ``sh`` high, both pixels sample ``out`` onto ``hold`` with ``vhb`` at 0 V
+   * - 163
+     - ``col`` released, ``vhb`` raised to 1 V over 1 us
+   * - 165 to 175
+     - B read (its ``rselb`` low)
+   * - 175 to 185
+     - A read
+
+The deck writes ``col``, both ``out`` and ``hold`` nodes, both ``rselb`` and ``sh`` with
+``wrdata`` into ``readout.txt``. ``python3 -m akin_sizer.measure readout`` takes each reading
+0.1 us before its read ends and fails if ``col`` has moved more than 1 mV over the microsecond
+before, so a reading is never taken before ``col`` has settled. It prints ``col_high_v`` (B),
+``col_low_v`` (A), ``col_span_v`` (their difference), each pixel's ``hold`` at its reading
+(``hold_high_v``, ``hold_low_v``) and the ``out`` levels sampled (``out_high_v``, ``out_low_v``).
+
+``noise`` holds the pixel in 10 fF mode with ``rst`` and ``gsel`` low, so MR and MG are off and
+MGN and MGP conduct, and with ``sh`` low, so CH is not on ``out``. A noiseless 1 Tohm bench
+resistor (``noisy=0``) from ``out`` to ``in`` holds the operating point. Its corner with CF1 is
+about 16 Hz. The ``.noise`` analysis runs from 100 Hz to 100 MHz at 50 points per decade, from six
+times that corner to about 600 times the loop's bandwidth (172 kHz at tt). M1's 1/f noise passes
+the white floor below about 2.5 kHz and carries 7 % of the band's power at tt, so a decade more or
+less at the lower edge moves the figure by about 1 %. The kit gives a fully-on nfet_g5v0d10v5
+negative thermal noise, but MGN only shorts CF2, and its share of the output power stays under
+1e-5. The deck writes the output density in V^2/Hz and, from an AC run with a unit current into
+``in``, the transimpedance at 1 kHz. ``python3 -m akin_sizer.measure noise`` integrates the density
+over the band by the trapezoid rule, fails if either band edge, any sample or the AC reading is
+missing, and prints ``noise_v`` (output rms), ``feedback_ff`` (1 / (2 pi f |Z|) at 1 kHz) and
+``noise_e``, the output rms times that capacitance over q. No specification row limits
+``noise_e``. The sign-off runs only benches that a row uses, so ``noise_e`` stands in a stretch
+row without a bound, which gates nothing, and a ``[[goal]]`` records it.
+
 Results on the schematic
 ------------------------
 
@@ -267,6 +320,24 @@ of the deck draws its own mismatch.
      - 5.65
      - 8.63
      - 11.37 at ff_cold
+   * - ``col_low_v`` (V), own row
+     - at least 0.2
+     - 0.382
+     - 0.335
+     - 0.442
+     - 0.135 at ss_hot
+   * - ``col_span_v`` (V), own row
+     - at least 1.05
+     - 1.448
+     - 1.333
+     - 1.513
+     - 0.283 at ss_hot
+   * - ``noise_e`` (e-), recorded
+     - none
+     - 152.5
+     - 154.0
+     - 130.4
+     -
    * - ``amp_current_stretch`` (nA), stretch
      - at most 8.5
      - 9.55
@@ -377,6 +448,46 @@ mode. A swapped mode or a factor of 2 in the capacitance fails it. The same test
 ``openloop`` current within 20 % of the design value, ``out`` at 1.65 V and the servo shift under
 0.1 dB at tt.
 
+Readout through the follower
+----------------------------
+
+Raising ``vhb`` by 1 V lifts each ``hold`` by 0.72 V to 0.79 V over the corners, because CH (20 fF)
+shares the step with the follower's gate and the sample switch. While a row is read its follower's
+gate follows ``col`` through CGS, so B's ``hold`` rises another 0.37 V to 0.56 V as ``col`` rises,
+and A's rises and falls back with ``col`` although A is not selected. The ``readout`` bench reads B first, so ``col`` must
+fall about 1.4 V through the 1 uA sink to read A. It stays within 1 mV of its reading from 0.5 us
+to 0.8 us into B's read and from 3.9 us to 4.2 us into A's, at every corner, so each 10 us read
+leaves more than half its time in hand. At ff_cold B's ``hold`` reaches 3.375 V during its read,
+above the supply, where MSP's drain junction to its nwell starts to conduct. The schematic's
+devices carry no junction areas, so that leak is not yet simulated.
+
+The column span by hand, at tt: ``col`` moves by the ``hold`` movement times the follower's gain
+gm / (gm + gmb + gds). Read from the operating point at the two readings, the gain is 0.756 at the
+dark level and 0.826 at the bright one, and the holds are 1.378 V and 3.198 V. With the mean gain
+this gives a span of 1.440 V, where the bench reads 1.448 V. ``tests/test_readout.py`` holds this
+within 5 %.
+
+Noise
+-----
+
+The ``noise`` bench reads 2.43, 2.00 and 2.55 mV rms on ``out`` at tt, ss_hot and ff_cold, on a
+feedback capacitance of 10.05, 12.35 and 8.18 fF, which gives 152.5, 154.0 and 130.4 e-.
+
+The hand figure at tt counts the shot noise 2 q ID of M1 and of M4 (ID = 9.557 nA), referred to
+``in`` through gm1 (165.4 nS). The loop closes through CF1 with beta = 0.0844 and drives out's load
+of 12.94 fF, so its -3 dB frequency is beta gm1 / (2 pi 12.94 fF) = 171.6 kHz and its noise
+bandwidth pi/2 times that, 269.5 kHz. The input noise is then 245.7 uV rms, and ``out`` carries it
+times the whole capacitance on ``in`` (CF1, the 100 fF detector and M1's 8.45 fF gate) over CF1,
+so the hand figure is 245.7 uV times 118.4 fF over q, 181.6 e-. CH is off ``out`` in the hand
+figure as in the bench. The bench reads 16 % less, because the kit's BSIM4 thermal noise model
+gives M1 about 0.6 and M4 about 0.47 of 2 q ID, while the cascodes M2 and M3 add 14 % and M1's
+1/f noise 7 % of the power. ``tests/test_noise.py`` holds the bench within 30 % of the hand figure.
+
+The reset noise is not simulated, because the kit's on-state nfet_g5v0d10v5 reads about a ninth
+of its kT/C power. By hand, the reset leaves kT/C on the capacitance at ``in`` when MR opens, which
+``out`` carries as a charge on CF1: sqrt(kT C) / q with C = CF1 + detector + M1's gate = 118.4 fF,
+or 138 e- at 27 C and 151 e- at 85 C.
+
 Sampling
 --------
 
@@ -385,5 +496,5 @@ rises until after ``sh`` has opened. Sampling must never overlap a read on the s
 follower's source stays on ``col`` when its row is not selected, so its gate charge at the moment
 ``sh`` opens depends on ``col``. That charge stays on ``hold``. With a 25 fF hold capacitor and a
 2/1 follower, sampling 2.15 V with ``col`` at 0 V instead of 1.8 V moves the later reading by about
-0.28 V (``studies/sample_col.sp``, tt). The ``readout`` bench must therefore run a second pixel on
-the same column.
+0.28 V (``studies/sample_col.sp``, tt). The ``readout`` bench therefore runs a second pixel on the
+same column, and keeps ``col`` at ground and every ``rselb`` high until ``sh`` has opened.

@@ -127,6 +127,23 @@ def test_reset_timing_by_hand(timing: dict, sizes: Sizes, repo: Path, tmp_path: 
     assert sum(line.startswith("Xbias") for line in lines) == 4
 
 
+def test_readout_timing_by_hand(timing: dict, sizes: Sizes, repo: Path, tmp_path: Path):
+    # B ramps with the 110 fF current from 25 us and needs at most 1.5 V on the cap-high
+    # 126.6 fF with 10 % more, 126.7 us; sampling, the lift and both reads follow in that order
+    readout = timing["readout"]
+    assert readout["current_na"] == timing["ramp"]["current_high_na"]
+    cap_high = 2.23 * (2.33 ** 2 + 7.165 ** 2)
+    assert readout["find_us"] == round(25 + 1.5 * cap_high * 1.1 / (1.5 * 109.96025 / 100))
+    assert readout["sample_us"] < readout["open_us"] <= readout["free_us"] < readout["read_b_us"] \
+        < readout["read_a_us"] < readout["end_us"] < readout["stop_us"]
+    assert readout["read_a_us"] - readout["read_b_us"] == readout["end_us"] - readout["read_a_us"]
+
+    render(sizes, repo / "templates", tmp_path, "", timing)
+    lines = (tmp_path / "readout.sp").read_text().splitlines()
+    assert "Ccol col 0 2.5p" in lines
+    assert sum(line.endswith(" col pixel") for line in lines) == 2
+
+
 def _kit_with(tmp_path: Path, text: str) -> Path:
     folder = tmp_path / "nokit" / "libs.tech" / "combined" / "continuous"
     folder.mkdir(parents=True)

@@ -196,7 +196,7 @@ LINES = GOOD.splitlines()
      "line 10: '0.6V' is not a number"),
     ("\n".join(LINES[:9] + [LINES[9].replace(LINES[9].split()[1], "nan")] + LINES[10:]),
      "line 10: 'nan' is not finite"),
-    ("\n".join(LINES[:4] + [LINES[3]] + LINES[5:]), "line 5: time 2e-06 s does not follow 2e-06 s"),
+    ("\n".join(LINES[:4] + [LINES[3]] + LINES[5:]), "line 5: time 2e-06 does not follow 2e-06"),
     ("\n".join(LINES[:3]), "2 rows, fewer than 3"),
     (GOOD.replace(" i(vdet)", "", 1), "line 1: 4 vector names where 5 were written"),
     (GOOD.replace("time", "v(out)", 1), "line 1: the first vector is 'v(out)', not time"),
@@ -228,9 +228,10 @@ def test_missing_signoff_dir_fails(monkeypatch, capsys):
     assert capsys.readouterr().err == "measure ramp: SIGNOFF_DIR is not set\n"
 
 
-@pytest.mark.parametrize("arguments, message", [([], "name exactly one bench (ramp, reset)"),
-                                                (["noise"], "unknown bench 'noise' (ramp, reset)"),
-                                                (["ramp", "reset"], "name exactly one bench")])
+@pytest.mark.parametrize("arguments, message", [
+    ([], "name exactly one bench (ramp, reset, readout, noise)"),
+    (["bogus"], "unknown bench 'bogus' (ramp, reset, readout, noise)"),
+    (["ramp", "reset"], "name exactly one bench")])
 def test_unknown_or_missing_bench_fails(arguments, message, capsys):
     assert measure.main(arguments) == 2
     assert message in capsys.readouterr().err
@@ -261,9 +262,9 @@ def test_ramp_prints_ten_figures_from_the_repo_root(repo, tmp_path):
 
 
 def test_unknown_bench_fails_from_the_repo_root(repo, tmp_path):
-    result = run(repo, tmp_path, "noise")
+    result = run(repo, tmp_path, "bogus")
     assert result.returncode != 0
-    assert "unknown bench 'noise'" in result.stderr
+    assert "unknown bench 'bogus'" in result.stderr
 
 
 # reset bench
@@ -476,3 +477,168 @@ def test_reset_without_case_c_fails_from_the_repo_root(repo, tmp_path):
         == ["reset_level_v", "settle_a_us", "settle_b_us", "drift_b_mv"]
     assert result.stderr == (f"measure reset: case C: {tmp_path / 'reset_c.txt'}: cannot read: "
                              f"No such file or directory\n")
+
+
+# noise bench
+
+WHITE = 4e-12
+TEN_FF_OHM = 1 / (2 * math.pi * 1e3 * 10e-15)
+
+
+def spectrum(density=lambda frequency: WHITE, low=1e2, high=1e8, per_decade=50):
+    """Rows of frequency and density (V^2/Hz), evenly spaced in log frequency from low to
+    high."""
+    count = round(per_decade * math.log10(high / low))
+    frequencies = [low * (high / low) ** (index / count) for index in range(count)] + [high]
+    return [(frequency, density(frequency)) for frequency in frequencies]
+
+
+def noise_bench(folder, rows=None, probe=(1e3, TEN_FF_OHM)):
+    (folder / "noise_out.txt").write_text(text(spectrum() if rows is None else rows,
+                                               "frequency onoise_spectrum"))
+    (folder / "noise_feedback.txt").write_text(text([probe], "frequency transimpedance"))
+    return folder
+
+
+def test_white_noise_gives_its_hand_figures(tmp_path):
+    # 4e-12 V^2/Hz over 99.9999 MHz is 0.02 V rms, and 0.02 V on 10 fF holds 1248 electrons
+    figures = dict(measure.noise(noise_bench(tmp_path)))
+    assert list(figures) == ["noise_v", "feedback_ff", "noise_e"]
+    assert figures["noise_v"] == pytest.approx(math.sqrt(WHITE * (1e8 - 1e2)), rel=1e-9)
+    assert figures["noise_v"] == pytest.approx(0.02, rel=1e-6)
+    assert figures["feedback_ff"] == pytest.approx(10, rel=1e-9)
+    assert figures["noise_e"] == pytest.approx(0.02 * 10e-15 / 1.602176634e-19, rel=1e-6)
+    assert figures["noise_e"] == pytest.approx(1248.3, abs=0.1)
+
+
+def test_single_pole_spectrum_integrates_to_its_arctangent(tmp_path):
+    # S0 / (1 + (f / fc)^2) integrates to S0 fc (atan(fmax / fc) - atan(fmin / fc))
+    corner = 170e3
+    rows = spectrum(lambda frequency: WHITE / (1 + (frequency / corner) ** 2))
+    power = WHITE * corner * (math.atan(1e8 / corner) - math.atan(1e2 / corner))
+    volts = dict(measure.noise(noise_bench(tmp_path, rows)))["noise_v"]
+    assert volts == pytest.approx(math.sqrt(power), rel=1e-3)
+
+
+@pytest.mark.parametrize("per_decade, passes", [(20, True), (19, False)])
+def test_noise_table_coarser_than_20_points_per_decade_fails(tmp_path, per_decade, passes):
+    folder = noise_bench(tmp_path, spectrum(per_decade=per_decade))
+    if passes:
+        assert dict(measure.noise(folder))["noise_v"] == pytest.approx(0.02, rel=1e-6)
+    else:
+        with pytest.raises(measure.MeasureError, match="coarser than 20 points per decade"):
+            dict(measure.noise(folder))
+
+
+@pytest.mark.parametrize("rows, message", [
+    (spectrum()[1:], "the table starts at 104.713 Hz, not at the band's lower edge of 100 Hz"),
+    (spectrum()[:-1], "the table ends at 9.54993e+07 Hz, not at the band's upper edge of "
+                      "1e+08 Hz"),
+    (spectrum(low=1e2 * (1 + 2e-9)), "the table starts at 100 Hz, not at the band's lower edge"),
+    (spectrum(high=1e8 * (1 - 2e-9)), "the table ends at 1e+08 Hz, not at the band's upper edge"),
+    (spectrum(low=10), "the table starts at 10 Hz"),
+], ids=["no_lower_edge", "no_upper_edge", "lower_edge_past_rounding",
+        "upper_edge_past_rounding", "wider_band"])
+def test_noise_table_off_the_band_fails(tmp_path, rows, message):
+    path = noise_bench(tmp_path, rows) / "noise_out.txt"
+    with pytest.raises(measure.MeasureError, match=f"^{re.escape(f'{path}: {message}')}"):
+        dict(measure.noise(tmp_path))
+
+
+def test_band_edges_within_rounding_pass(tmp_path):
+    rows = spectrum(low=1e2 * (1 + 5e-10), high=1e8 * (1 - 5e-10))
+    assert dict(measure.noise(noise_bench(tmp_path, rows)))["noise_v"] \
+        == pytest.approx(0.02, rel=1e-6)
+
+
+def test_negative_density_fails(tmp_path):
+    rows = spectrum(lambda frequency: -1e-15 if frequency > 5e7 else WHITE)
+    path = noise_bench(tmp_path, rows) / "noise_out.txt"
+    with pytest.raises(measure.MeasureError,
+                       match=rf"^{re.escape(str(path))}: the density is -1e-15 V\^2/Hz at "):
+        dict(measure.noise(tmp_path))
+
+
+@pytest.mark.parametrize("probe, message", [
+    ((1.01e3, TEN_FF_OHM), "read at 1010 Hz, not at 1000 Hz"),
+    ((1e3, 0.0), "the transimpedance is 0 ohm, not above zero"),
+], ids=["off_the_probe", "zero"])
+def test_feedback_probe_that_cannot_give_the_capacitance_fails(tmp_path, probe, message):
+    path = noise_bench(tmp_path, probe=probe) / "noise_feedback.txt"
+    with pytest.raises(measure.MeasureError, match=f"^{re.escape(f'{path}: {message}')}$"):
+        dict(measure.noise(tmp_path))
+
+
+def test_feedback_probe_of_two_rows_fails(tmp_path):
+    path = noise_bench(tmp_path) / "noise_feedback.txt"
+    path.write_text(text([(1e3, TEN_FF_OHM), (2e3, TEN_FF_OHM / 2)],
+                         "frequency transimpedance"))
+    with pytest.raises(measure.MeasureError, match="2 rows where the AC run writes one"):
+        dict(measure.noise(tmp_path))
+
+
+NOISE_LINES = text(spectrum(), "frequency onoise_spectrum").splitlines()
+PROBE_LINES = text([(1e3, TEN_FF_OHM)], "frequency transimpedance").splitlines()
+
+
+@pytest.mark.parametrize("name, content, message, printed", [
+    ("noise_out.txt", "", "empty file", []),
+    ("noise_out.txt", NOISE_LINES[0] + "\n", "no rows after the vector names", []),
+    ("noise_out.txt", "\n".join(NOISE_LINES[:-1] + [NOISE_LINES[-1].split()[0]]),
+     "line 302: 1 fields where the header names 2", []),
+    ("noise_out.txt", "\n".join(NOISE_LINES[:40] + [NOISE_LINES[40].replace("e", "E+", 1)]
+                                + NOISE_LINES[41:]),
+     "line 41: ", []),
+    ("noise_out.txt", "\n".join(NOISE_LINES[:40] + [NOISE_LINES[40] + "V"] + NOISE_LINES[41:]),
+     "V' is not a number", []),
+    ("noise_out.txt", "\n".join(NOISE_LINES[:40] + [NOISE_LINES[40].replace(
+        NOISE_LINES[40].split()[1], "nan")] + NOISE_LINES[41:]), "line 41: 'nan' is not finite",
+     []),
+    ("noise_out.txt", "\n".join(NOISE_LINES[:40] + NOISE_LINES[39:]),
+     "line 41: frequency ", []),
+    ("noise_out.txt", "\n".join(NOISE_LINES[1:]), "line 1: the first vector is ", []),
+    ("noise_out.txt", "\n".join(NOISE_LINES[:150]), "the table ends at ", []),
+    ("noise_feedback.txt", "", "empty file", ["noise_v"]),
+    ("noise_feedback.txt", PROBE_LINES[0] + "\n", "no rows after the vector names",
+     ["noise_v"]),
+    ("noise_feedback.txt", "\n".join(PROBE_LINES[:1] + [PROBE_LINES[1].split()[0]]),
+     "line 2: 1 fields where the header names 2", ["noise_v"]),
+    ("noise_feedback.txt", PROBE_LINES[0] + "\n" + PROBE_LINES[1].replace("e+10", "e+1O"),
+     "line 2: ", ["noise_v"]),
+], ids=["empty", "header_only", "truncated_row", "garbled_exponent", "garbled_unit", "nan",
+        "frequency_repeats", "no_header", "truncated_file", "probe_empty", "probe_header_only",
+        "probe_truncated_row", "probe_garbled"])
+def test_broken_noise_file_fails_naming_the_file(tmp_path, monkeypatch, capsys, name, content,
+                                                  message, printed):
+    noise_bench(tmp_path)
+    path = tmp_path / name
+    path.write_text(content)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["noise"]) == 1
+    output = capsys.readouterr()
+    assert [line.split(" = ")[0] for line in output.out.splitlines()] == printed
+    assert output.err.count("\n") == 1
+    assert output.err.startswith(f"measure noise: {path}")
+    assert message in output.err
+
+
+@pytest.mark.parametrize("name", ["noise_out.txt", "noise_feedback.txt"])
+def test_missing_noise_file_fails(tmp_path, monkeypatch, capsys, name):
+    (noise_bench(tmp_path) / name).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["noise"]) == 1
+    assert capsys.readouterr().err == (f"measure noise: {tmp_path / name}: cannot read: "
+                                       f"No such file or directory\n")
+
+
+def test_noise_prints_its_figures_from_the_repo_root(repo, tmp_path):
+    result = run(repo, noise_bench(tmp_path), "noise")
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    lines = [FIGURE.match(line) for line in result.stdout.splitlines()]
+    assert all(lines), result.stdout
+    printed = {line.group(1): float(line.group(2)) for line in lines}
+    assert list(printed) == ["noise_v", "feedback_ff", "noise_e"]
+    assert printed["noise_v"] == pytest.approx(0.02, rel=1e-5)
+    assert printed["feedback_ff"] == pytest.approx(10, rel=1e-5)
+    assert printed["noise_e"] == pytest.approx(1248.3, abs=0.1)

@@ -6,9 +6,9 @@ designs through schematic, layout and sign-off. The first design is a CTIA pixel
 "Design of ultra-low-power readout circuit for 1024x1024 UV AlGaN focal plane arrays". The device tables
 with the fitted slope factor, the sizer with its prediction check and the amplifier core `ctia_amp`,
 whose schematic, testbench and layout are generated from the sizes, are built now, and so is the
-pixel's schematic with its open-loop, ramp and reset testbenches. Each is described in `doc/`
-("Device tables and the slope factor", "Sizer", "Amplifier core ctia_amp", "CTIA pixel"). The
-pixel's layout and its readout and noise testbenches, the column buffer and the bias DAC follow,
+pixel's schematic with its open-loop, ramp, reset, readout and noise testbenches. Each is
+described in `doc/` ("Device tables and the slope factor", "Sizer", "Amplifier core ctia_amp",
+"CTIA pixel"). The pixel's layout, the column buffer and the bias DAC follow,
 and `signoff/pending` lists every part and specification row that is not built or not met yet.
 
 ## Prerequisites
