@@ -132,14 +132,19 @@ def first_after(time: list[float], start: float) -> int:
     return index
 
 
-def clip(trace: Trace, start: float, end: float) -> Trace:
-    """The samples strictly between start and end, with both ends interpolated."""
-    first = first_after(trace.time, start)
-    last = bisect_left(trace.time, end)
-    if last > first and math.isclose(trace.time[last - 1], end, rel_tol=ROUNDING):
+def clip_columns(time: list[float], columns, start: float, end: float) -> list[list[float]]:
+    """Each column's samples strictly between start and end, with both ends interpolated."""
+    first = first_after(time, start)
+    last = bisect_left(time, end)
+    if last > first and math.isclose(time[last - 1], end, rel_tol=ROUNDING):
         last -= 1
-    return Trace(*([interpolate(trace.time, column, start)] + column[first:last]
-                   + [interpolate(trace.time, column, end)] for column in trace))
+    return [[interpolate(time, column, start)] + column[first:last]
+            + [interpolate(time, column, end)] for column in columns]
+
+
+def clip(trace: Trace, start: float, end: float) -> Trace:
+    """The trace strictly between start and end, with both ends interpolated."""
+    return Trace(*clip_columns(trace.time, trace, start, end))
 
 
 def slope(time: list[float], values: list[float]) -> float:
@@ -346,7 +351,7 @@ def reading(time: list[float], col: list[float], end: float, name: str) -> float
     """col just before the read ends; it must have moved at most 1 mV over the microsecond
     before."""
     at = end - READ_MARGIN_S
-    settle = clip(Trace(time, col, col, col, col), at - SETTLED_S, at).out
+    settle, = clip_columns(time, [col], at - SETTLED_S, at)
     moved = max(settle) - min(settle)
     if moved > SETTLED_V:
         raise MeasureError(f"col moves {moved * 1e3:.2f} mV in the last {SETTLED_S * 1e6:g} us of "
