@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .layers import DRAWING
+from .reading import read_cell
 
 
 # half of the widest tap gap that the metal checks look across, um
@@ -33,23 +34,7 @@ def closed_around(shapes: db.Region, points: list[db.Point]) -> bool:
 
 
 def check(path: Path | str, cell_name: str | None = None) -> list[tuple[str, bool, str]]:
-    path = Path(path)
-    if not path.is_file():
-        raise RingError(f"layout {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"cannot read {path}: {error}") from None
-    if cell_name is None:
-        tops = list(layout.top_cells())
-        if len(tops) != 1:
-            raise RingError(f"{path} has {len(tops)} top cells; name one")
-        cell = tops[0]
-    else:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise RingError(f"{path} has no cell {cell_name}")
+    layout, cell = read_cell(path, cell_name, RingError)
 
     gates = (region(cell, layout, "poly") & region(cell, layout, "diff")).merged()
     if gates.is_empty():

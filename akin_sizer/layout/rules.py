@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .layers import DRAWING
+from .reading import read_cell
 
 RULE = "hvntm.3"
 ENCLOSURE_UM = 0.185
@@ -16,23 +17,7 @@ class RulesError(Exception):
 
 def load(path: Path | str, cell_name: str | None = None) -> tuple[db.Layout, db.Cell]:
     """The layout and its named cell, or its only top cell, flattened."""
-    path = Path(path)
-    if not path.is_file():
-        raise RulesError(f"layout {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RulesError(f"cannot read {path}: {error}") from None
-    if cell_name is None:
-        tops = list(layout.top_cells())
-        if len(tops) != 1:
-            raise RulesError(f"{path} has {len(tops)} top cells; name one")
-        cell = tops[0]
-    else:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise RulesError(f"{path} has no cell {cell_name}")
+    layout, cell = read_cell(path, cell_name, RulesError)
     cell.flatten(-1, True)
     return layout, cell
 
