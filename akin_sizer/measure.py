@@ -285,14 +285,8 @@ def settled(time: list[float], out: list[float], start: float, end: float,
             level: Callable[[float], float]) -> float:
     """Seconds from start until out stays within 2 mV of level(t) up to end, with the last
     entry interpolated; out must stay inside over the last 20 us."""
-    first = first_after(time, start)
-    last = bisect_left(time, end)
-    if last < len(time) and math.isclose(time[last], end, rel_tol=ROUNDING):
-        last += 1
-    moments = [start] + time[first:last]
-    excess = [abs(interpolate(time, out, start) - level(start)) - BAND_V] \
-        + [abs(value - level(moment)) - BAND_V for moment, value in zip(time[first:last],
-                                                                     out[first:last])]
+    moments, values = clip_columns(time, [time, out], start, end)
+    excess = [abs(value - level(moment)) - BAND_V for moment, value in zip(moments, values)]
     outside = max((index for index, value in enumerate(excess) if value > 0), default=None)
     if outside is None:
         return 0.0

@@ -8,6 +8,7 @@ import klayout.db as db
 
 from ..sizes import AMPLIFIER, PORTS, SIZES, Device, Sizes, SizesError, read_sizes
 from .layers import DRAWING, KITS
+from .reading import read_cell
 from .shapes import VIA_PAD, Canvas
 
 CELL = "ctia_amp"
@@ -106,15 +107,9 @@ def terminals(layout: db.Layout, cell: db.Cell, device: Device) -> Terminals:
 def load_device(layout: db.Layout, path: Path, cell_name: str) -> db.Cell:
     if not path.is_file():
         raise LayoutError(f"device layout {path} is missing; run layout/devices.tcl first")
-    source = db.Layout()
-    try:
-        source.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"cannot read {path}: {error}") from None
-    if source.top_cell() is None:
-        raise LayoutError(f"{path} holds no single top cell")
+    _, top = read_cell(path, None, LayoutError)
     cell = layout.create_cell(cell_name)
-    cell.copy_tree(source.top_cell())
+    cell.copy_tree(top)
     return cell
 
 
