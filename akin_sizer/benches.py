@@ -30,15 +30,23 @@ RESET_STEP_US = 0.05
 # readout in 110 fF mode: the column line of 1024 rows at the 18 um pitch in met2, 0.3 um wide,
 # with the kit's cap-high extraction rules (23.5 aF/um2 and 46.0 aF/um per edge, 1.83 pF), and the
 # sources of the 1022 followers not on the bench (about 0.7 fF each at 0 V); each pixel is read for
-# 10 us, and vhb is lifted 1 V
+# 10 us
 ROWS = 1024
 COLUMN_PF = 2.5
 SINK_UA = 1.0
 SINK_W_UM = 5.0
 SINK_L_UM = 2.0
-SAMPLE_US = 5
+SAMPLE_DELAY_US = 5
 READ_US = 10
-LIFT_V = 1.0
+
+# The amplifier's 10 nA slews out back after CH's charge is shared: from a hold left at the dark
+# level, out is within 1 mV of its level 9 us after sh rises at ss_hot.
+SAMPLE_US = 10
+
+# A bright hold rises with col through the follower's gate while it is read, and must stay near
+# the supply at -40 C and 3.0 V. At ss, 0.25 V over it, MSP's diffusion on hold leaks 0.1 nA
+# into its nwell.
+LIFT_V = 0.8
 READOUT_STEP_US = 0.02
 
 # the stop time allows this much device and wiring capacitance beyond the drawn capacitors
@@ -138,7 +146,7 @@ def readout_timing(pixel: Path, kit: Path, ramp: dict[str, float]) -> dict[str, 
     current = ramp["current_high_na"]
     ramp_us = RELEASE_US + DARK_US
     find_us = round(ramp_us + RAMP_V * feedback_ff(pixel, kit, "high")["high"] * WIRING / current)
-    sample_us = find_us + SAMPLE_US
+    sample_us = find_us + SAMPLE_DELAY_US
     open_us = sample_us + SAMPLE_US
     read_b_us = open_us + 3
     read_a_us = read_b_us + READ_US

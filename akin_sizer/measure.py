@@ -16,7 +16,7 @@ LONG_RESET_S = 200e-6
 BAND_V = 2e-3
 LEVEL_V = 50e-3
 READOUT_COLUMNS = ("time", "col", "out_a", "out_b", "hold_a", "hold_b", "rselb_a", "rselb_b",
-                   "sh")
+                   "sh", "vdd")
 READ_MARGIN_S = 0.1e-6
 SETTLED_S = 1e-6
 SETTLED_V = 1e-3
@@ -358,7 +358,7 @@ def readout(folder: Path) -> Iterator[tuple[str, float]]:
     """Figures of the readout bench: B, sampled at the top of the window, is read first, then A,
     sampled dark."""
     path = folder / "readout.txt"
-    time, col, out_a, out_b, hold_a, hold_b, rselb_a, rselb_b, sh = read_columns(
+    time, col, out_a, out_b, hold_a, hold_b, rselb_a, rselb_b, sh, supply = read_columns(
         path, READOUT_COLUMNS)
     try:
         opened = edge(time, sh, rising=False, name="sh")
@@ -366,10 +366,17 @@ def readout(folder: Path) -> Iterator[tuple[str, float]]:
         yield "out_high_v", interpolate(time, out_b, opened)
         start_b, end_b = read_window(time, rselb_b, "rselb of B")
         start_a, end_a = read_window(time, rselb_a, "rselb of A")
-        if not opened < start_b < end_b <= start_a < end_a:
+        # B's rselb rises as A's falls, and the two crossings are interpolated from samples
+        # that wrdata rounds to nine digits, so they may differ in the last place
+        if not opened < start_b < end_b <= start_a + ROUNDING * end_a < end_a:
             raise MeasureError(f"the reads of B ({start_b * 1e6:.3f} us to {end_b * 1e6:.3f} us) "
                                f"and A ({start_a * 1e6:.3f} us to {end_a * 1e6:.3f} us) do not "
                                f"follow each other after sh opens at {opened * 1e6:.3f} us")
+        # a hold far above the supply forward-biases MSP's diffusion on it and droops, so this
+        # comes out before the readings, which refuse a drooping col
+        reads = clip_columns(time, [hold_a, hold_b, supply], start_b, end_a)
+        yield "hold_over_supply_mv", 1e3 * max(max(a, b) - vdd for a, b, vdd in zip(*reads))
+
         # each hold is taken where its column reading is, because the follower's gate follows
         # its source through CGS while the row is read
         high = reading(time, col, end_b, "B")

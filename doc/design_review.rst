@@ -28,10 +28,11 @@ Findings of the first review
        ``col_low_v`` (at least 0.2 V) and ``col_span_v`` (at least 1.05 V).
      - The follower, CH on ``vhb`` and the PMOS row select are in the pixel schematic (see "CTIA
        pixel", section "Devices"). The ``readout`` bench of the sign-off run of ``make test``
-       lifts ``vhb`` by 1 V after sampling and reads ``col_low_v`` of 0.382, 0.335 and 0.442 V
-       and ``col_span_v`` of 1.448, 1.333 and 1.513 V at tt, ss_hot and ff_cold on the schematic,
-       with a 1 uA nfet mirror as the column sink. ``tests/test_readout.py`` holds the tt span
-       within 5 % of the holds' movement times the follower's gain from the operating point.
+       lifts ``vhb`` by 0.8 V after sampling, which the 1/0.5 follower allows (see R27), and
+       reads ``col_low_v`` of 0.376, 0.300 and 0.465 V and ``col_span_v`` of 1.355, 1.321 and
+       1.393 V at tt, ss_hot and ff_cold on the schematic, with a 1 uA nfet mirror as the column
+       sink. ``tests/test_readout.py`` holds the tt span within 5 % of the holds' movement times
+       the follower's gain from the operating point.
    * - R2
      - With ``rselb`` off an ideal column sink pulls ``col`` below ground and draws about 1 uA
        from ``vdd`` through the follower, and a shared bias supply adds 10 nA to 30 nA, so the
@@ -147,19 +148,22 @@ Findings of the first review
      - The eta patch breaks the weak-inversion check in the fit, which runs first, so the
        prediction check never runs. A fit through the same law would cancel the patch.
      - blocks sign-off
-     - The fit has its own slope expression, and the fault's build is ``make sizes`` alone.
+     - The fit has its own slope expression. The fault is judged by the prediction check on the
+       sizes of the clean build, with nothing rebuilt.
      - The fit takes eta = 1 / (VT ln 10 S) from the least-squares slope S of log10 ID and uses
        ``physics.py`` for VT alone (``akin_sizer/fit.py``). ``tests/test_fit.py``:
        ``test_fit_recovers_known_eta``, ``test_slope_factor_from_slope_by_hand``,
        ``test_check_inside_and_past_the_limit`` and ``test_fit_command_fails_on_a_miss``. The
-       fault ``eta_inverted`` of ``signoff/pixel.toml`` rebuilds with ``make sizes`` alone and is
-       judged by ``check-prediction``. It is not caught in the sign-off's fault run, because
-       ``make sizes`` itself refuses the patched law: the reset need falls by eta squared to
-       1.26 nA to 1.34 nA, which takes 74 to 79 diode units of the 100 nA reference, over the
-       sizer's 64, and a failed build is no catch. On the built sizes the check's gm/ID line reads
-       +411 % to +414 % (predicted over simulated about 5.3 times, eta squared), as
+       fault ``eta_inverted`` of ``signoff/pixel.toml`` has no build. The sign-off plants the
+       patch in its copy of the project, which holds the clean build's sizes, and runs
+       ``check-prediction`` on them. Its gm/ID line reads +411 % to +414 % (predicted over
+       simulated about 5.3 times, eta squared), and the sign-off's fault run of ``make test``
+       counts the fault caught on ``prediction: FAIL gm/ID``.
        ``test_eta_patch_fails_the_gm_over_id_line_on_the_built_sizes`` in
-       ``tests/test_prediction.py`` shows on a patched copy. The miss stays listed.
+       ``tests/test_prediction.py`` shows the same on a patched copy. The sizer itself is a
+       second line of defence: ``make sizes`` refuses the patched law, because the reset need
+       falls by eta squared to 1.26 nA to 1.34 nA, which takes 74 to 79 diode units of the
+       100 nA reference, over the sizer's 64.
    * - R13
      - ``make`` ran the sign-off, ``make test`` ran it again and CI a third time, and fault
        builds that call ``make`` nest sign-offs.
@@ -300,7 +304,7 @@ Findings of the review of the sizer, writer, prediction and pixel work orders
        ``tests/test_prediction.py`` cover each limit just past and just inside, on either side,
        the worst corner in either order, a missing corner, an empty result, a garbled ngspice
        line and a hand calculation of the gm prediction at tt. The fault ``eta_inverted`` is
-       not caught in the sign-off's fault run (see R12).
+       caught on the gm/ID line in the sign-off's fault run (see R12).
    * - R19
      - The project's own runner kept ngspice's default gmin and ran without hsa, so its gain
        differs from the sign-off's by several dB.
@@ -347,7 +351,7 @@ Findings of the review of the reset, readout and noise work orders
        layout exists, and the schematic items must be met.
      - The rows ``col_low_v`` and ``col_span_v`` of ``signoff/pixel.toml`` fail on the pixel
        until the layout exists and stand in ``signoff/pending``. Their schematic items are met in
-       the sign-off run of ``make test`` (least margins 0.135 V and 0.283 V, both at ss_hot).
+       the sign-off run of ``make test`` (least margins 0.100 V and 0.271 V, both at ss_hot).
    * - R22
      - With a 150 nA overexposure left on through the reset, M4 cannot lift ``in``, and case C
        took the junction clamp as its settled level, so a pixel that never resets passed.
@@ -401,3 +405,36 @@ Findings of the review of the reset, readout and noise work orders
        nested cell is flattened, and a missing file, a missing cell and a garbled file fail),
        and removes the implant over M1 and over M2 in copies of the build, each of which fails.
        The sign-off's fault ``missing_tip_implant`` is caught.
+
+Findings of the review of the repair, pixel layout, views and tile work orders
+------------------------------------------------------------------------------
+
+R28 to R31 concern the pixel layout, its views and the tile, and are entered with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The readout at -40 C and 3.0 V must be kept as rows, but new own rows on the pixel fail
+       while it has no layout, the project may add only 'tool:' rows to the pending list, and
+       ``at`` on the existing rows would stop judging them at 3.3 V and 85 C, where their margin
+       is least.
+     - blocks sign-off
+     - Two new own rows, ``col_low_cold_v`` and ``col_span_cold_v``, with
+       ``at = {temp = -40, vdd = 3.0}``. The locked list holds ``pixel:spec:col_low_cold_v``
+       and ``pixel:spec:col_span_cold_v`` until the layout exists.
+     - Both rows are in ``signoff/pixel.toml``, beside ``col_low_v`` and ``col_span_v``, which
+       still run at 3.3 V and the corners' own temperatures. In the sign-off run of ``make test``
+       their schematic items are met at -40 C and 3.0 V at every corner: ``col_low_cold_v``
+       0.442, 0.427 and 0.457 V and ``col_span_cold_v`` 1.363, 1.342 and 1.388 V at tt, ss_hot
+       and ff_cold. Before the follower became 1/0.5 and the lift 0.8 V, B's ``hold`` rose
+       0.35 V to 0.37 V over the supply there and the readings were refused (see "CTIA pixel",
+       section "Readout through the follower"). The stretch rows ``hold_over_supply`` and
+       ``hold_over_supply_cold`` print the highest ``hold`` less the supply during the reads
+       (+28, +66 and -5 mV at -40 C and 3.0 V), and goals record them.

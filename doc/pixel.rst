@@ -72,7 +72,7 @@ the typical corner. At the cap-high corner these are 2.23 fF/um2 and 0.245 um, s
      - hold capacitor
    * - MF
      - nfet_g5v0d10v5
-     - 2 / 1
+     - 1 / 0.5
      - gate ``hold``, source ``col``, drain ``follower_drain``
      - source follower
    * - MRS
@@ -110,7 +110,7 @@ The ports are in this order in the subcircuit and the symbol.
      - reset, 110 fF mode and its complement, sample and its complement
    * - ``vhb``
      - control in
-     - hold-capacitor bottom plate, 0 V while sampling and about 1 V while reading
+     - hold-capacitor bottom plate, 0 V while sampling and 0.8 V while reading
    * - ``rselb``
      - control in
      - row select, asserted low
@@ -235,21 +235,28 @@ drives the pixels' shared controls as follows.
    * - 25
      - B's detector current on, off again where B's ``out`` is 1.5 V above its level (about
        127 us at tt)
-   * - 157 to 162
+   * - 157 to 167
      - ``sh`` high, both pixels sample ``out`` onto ``hold`` with ``vhb`` at 0 V
-   * - 163
-     - ``col`` released, ``vhb`` raised to 1 V over 1 us
-   * - 165 to 175
+   * - 168
+     - ``col`` released, ``vhb`` raised to 0.8 V over 1 us
+   * - 170 to 180
      - B read (its ``rselb`` low)
-   * - 175 to 185
+   * - 180 to 190
      - A read
 
-The deck writes ``col``, both ``out`` and ``hold`` nodes, both ``rselb`` and ``sh`` with
-``wrdata`` into ``readout.txt``. ``python3 -m akin_sizer.measure readout`` takes each reading
+The sample lasts 10 us, because the amplifier's 10 nA slews ``out`` back after CH's charge is
+shared with it. From a hold left at the dark level, B's ``out`` comes within 1 mV of its level 9 us
+after ``sh`` rises at ss_hot. The deck writes ``col``, both ``out`` and ``hold`` nodes, both
+``rselb``, ``sh`` and ``vdd`` with ``wrdata`` into ``readout.txt``. ``python3 -m akin_sizer.measure readout`` takes each reading
 0.1 us before its read ends and fails if ``col`` has moved more than 1 mV over the microsecond
 before, so a reading is never taken before ``col`` has settled. It prints ``col_high_v`` (B),
 ``col_low_v`` (A), ``col_span_v`` (their difference), each pixel's ``hold`` at its reading
 (``hold_high_v``, ``hold_low_v``) and the ``out`` levels sampled (``out_high_v``, ``out_low_v``).
+It also prints ``hold_over_supply_mv``, the highest ``hold`` of either pixel less ``vdd`` while
+either row is read, before the readings, so that it is printed even when a drooping ``col`` is
+refused. The readout rows are held at the corners' own temperatures and 3.3 V, and again at -40 C
+and 3.0 V (``col_low_cold_v``, ``col_span_cold_v``), where a bright ``hold`` comes closest to the
+supply.
 
 ``noise`` holds the pixel in 10 fF mode with ``rst`` and ``gsel`` low, so MR and MG are off and
 MGN and MGP conduct, and with ``sh`` low, so CH is not on ``out``. A noiseless 1 Tohm bench
@@ -322,16 +329,40 @@ of the deck draws its own mismatch.
      - 11.37 at ff_cold
    * - ``col_low_v`` (V), own row
      - at least 0.2
-     - 0.382
-     - 0.335
-     - 0.442
-     - 0.135 at ss_hot
+     - 0.376
+     - 0.300
+     - 0.465
+     - 0.100 at ss_hot
    * - ``col_span_v`` (V), own row
      - at least 1.05
-     - 1.448
-     - 1.333
-     - 1.513
-     - 0.283 at ss_hot
+     - 1.355
+     - 1.321
+     - 1.393
+     - 0.271 at ss_hot
+   * - ``col_low_cold_v`` (V), own row, -40 C and 3.0 V
+     - at least 0.2
+     - 0.442
+     - 0.427
+     - 0.457
+     - 0.227 at ss_hot, -40 C
+   * - ``col_span_cold_v`` (V), own row, -40 C and 3.0 V
+     - at least 1.05
+     - 1.363
+     - 1.342
+     - 1.388
+     - 0.292 at ss_hot, -40 C
+   * - ``hold_over_supply`` (mV), recorded
+     - none
+     - -437
+     - -548
+     - -299
+     -
+   * - ``hold_over_supply_cold`` (mV), recorded, -40 C and 3.0 V
+     - none
+     - +28
+     - +66
+     - -5
+     -
    * - ``noise_e`` (e-), recorded
      - none
      - 152.5
@@ -451,20 +482,78 @@ mode. A swapped mode or a factor of 2 in the capacitance fails it. The same test
 Readout through the follower
 ----------------------------
 
-Raising ``vhb`` by 1 V lifts each ``hold`` by 0.72 V to 0.79 V over the corners, because CH (20 fF)
-shares the step with the follower's gate and the sample switch. While a row is read its follower's
-gate follows ``col`` through CGS, so B's ``hold`` rises another 0.37 V to 0.56 V as ``col`` rises,
-and A's rises and falls back with ``col`` although A is not selected. The ``readout`` bench reads B first, so ``col`` must
-fall about 1.4 V through the 1 uA sink to read A. It stays within 1 mV of its reading from 0.5 us
-to 0.8 us into B's read and from 3.9 us to 4.2 us into A's, at every corner, so each 10 us read
-leaves more than half its time in hand. At ff_cold B's ``hold`` reaches 3.375 V during its read,
-above the supply, where MSP's drain junction to its nwell starts to conduct. The schematic's
-devices carry no junction areas, so that leak is not yet simulated.
+Raising ``vhb`` by 0.8 V lifts each ``hold`` by 0.71 V to 0.75 V over the corners, because CH
+(20 fF) shares the step with the follower's gate and the sample switch. While a row is read its
+follower's gate follows ``col`` through CGS, so B's ``hold`` rises by another 0.07 to 0.10 of the
+rise of ``col`` (0.12 V to 0.19 V), and A's rises and falls back with ``col`` although A is not
+selected. The ``readout`` bench reads B first, so ``col`` must fall about 1.4 V through the 1 uA
+sink to read A. It stays within 1 mV of its reading from 0.5 us to 0.8 us into B's read and from
+3.8 us to 4.0 us into A's, at every corner and at -40 C and 3.0 V, so each 10 us read leaves more
+than half its time in hand.
+
+A bright ``hold`` must stay near the supply while it is read. Above it, MSP's diffusion on
+``hold`` is forward-biased to MSP's nwell, which sits on ``vdd``, and the reading droops. The
+height of a bright ``hold`` is the sampled level (the dark level plus 1.5 V), plus the lift, plus
+the part of the rise of ``col`` that the gate follows. The dark level is M1's gate-source voltage,
+highest when cold (0.67 V at ss and -40 C) and lowest when hot (0.36 V at ss_hot), while
+``col_low_v`` is least when hot, so the lift alone cannot be lowered. With the earlier follower
+(2/1) and a 1 V lift, B's ``hold`` rose 0.35 V to 0.37 V over a 3.0 V supply at -40 C, where MSP's
+diffusion on ``hold`` leaked 0.1 nA at 0.25 V over the supply (ss), ``col`` moved 2.44 mV in the
+last microsecond of B's read at each corner, and the measure script refused the reading. The
+follower is now 1/0.5. Its gate area is a quarter of the earlier one, so its gate follows ``col``
+by 0.07 to 0.10 where it followed by 0.25, and its short channel lowers its gate-source voltage at
+the dark reading by 0.10 V to 0.15 V, so that a 0.8 V lift keeps ``col_low_v``. The sample also lasts 10 us in
+place of 5 us, because with 5 us B's ``out`` was still 67 mV under its level at ss_hot when ``sh``
+opened.
+
+The table sets the earlier design (2/1 follower, 1 V lift, 5 us sample, the readout deck of
+commit b147dda run at each point with ``signoff sim``) beside the current one (the sign-off run of
+``make test``). Earlier, at -40 C and 3.0 V, ``col_low_v`` and ``col_span_v`` had no value because
+the drooping reading was refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - ``col_low_v`` (V)
+     - ``col_span_v`` (V)
+     - ``hold_over_supply_mv``
+   * - tt, 27 C, 3.3 V
+     - 0.382, now 0.376
+     - 1.448, now 1.355
+     - -102, now -437
+   * - ss_hot, 85 C, 3.3 V
+     - 0.335, now 0.300
+     - 1.333, now 1.321
+     - -317, now -548
+   * - ff_cold, -40 C, 3.3 V
+     - 0.442, now 0.465
+     - 1.513, now 1.393
+     - +75, now -299
+   * - tt, -40 C, 3.0 V
+     - none, now 0.442
+     - none, now 1.363
+     - +354, now +28
+   * - ss, -40 C, 3.0 V
+     - none, now 0.427
+     - none, now 1.342
+     - +367, now +66
+   * - ff, -40 C, 3.0 V
+     - none, now 0.457
+     - none, now 1.388
+     - +345, now -5
+
+At ss and -40 C a bright ``hold`` still reaches 66 mV over the 3.0 V supply, where the diffusion
+conducts too little to be seen: ``col`` moves 0.004 mV in the last microsecond of B's read. The
+least ``col_low_v`` of the crossing runs is found at 85 C and 3.0 V, where ``signoff sim
+signoff/pixel.toml readout --schematic --corner tt,ss_hot,ff_cold --at temp=85 --at vdd=3.0``
+reads 0.307, 0.293 and 0.322 V (the earlier design read 0.289 V at ff), with ``hold`` at least
+0.25 V under the supply.
 
 The column span by hand, at tt: ``col`` moves by the ``hold`` movement times the follower's gain
-gm / (gm + gmb + gds). Read from the operating point at the two readings, the gain is 0.756 at the
-dark level and 0.826 at the bright one, and the holds are 1.378 V and 3.198 V. With the mean gain
-this gives a span of 1.440 V, where the bench reads 1.448 V. ``tests/test_readout.py`` holds this
+gm / (gm + gmb + gds). Read from the operating point at the two readings, the gain is 0.807 at the
+dark level and 0.856 at the bright one, and the holds are 1.244 V and 2.863 V. With the mean gain
+this gives a span of 1.346 V, where the bench reads 1.355 V. ``tests/test_readout.py`` holds this
 within 5 %.
 
 Noise

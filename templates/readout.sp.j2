@@ -54,6 +54,6 @@ reset
 tran {{ readout.step_us }}u {{ readout.stop_us }}u 0 {{ readout.step_us }}u
 set wr_singlescale
 set wr_vecnames
-wrdata readout.txt v(col) v(xa.out) v(xb.out) v(xa.hold) v(xb.hold) v(rselba) v(rselbb) v(sh)
+wrdata readout.txt v(col) v(xa.out) v(xb.out) v(xa.hold) v(xb.hold) v(rselba) v(rselbb) v(sh) v(vdd)
 .endc
 .end

@@ -7,22 +7,24 @@ from akin_sizer import measure, ngspice
 from akin_sizer.corners import read_corners
 from akin_sizer.settling import bench_text
 
-NAMES = "time v(col) v(xa.out) v(xb.out) v(xa.hold) v(xb.hold) v(rselba) v(rselbb) v(sh)"
+NAMES = ("time v(col) v(xa.out) v(xb.out) v(xa.hold) v(xb.hold) v(rselba) v(rselbb) v(sh) "
+         "v(vdd)")
 STEP_US = 0.05
 FOLLOWER = "@m.x{pixel}.xmf.msky130_fd_pr__nfet_g5v0d10v5"
 
 
-def rows(col, opened_us=10.0, read_b=(12.0, 22.0), read_a=(22.0, 32.0), end_us=33.0):
+def rows(col, opened_us=10.0, read_b=(12.0, 22.0), read_a=(22.0, 32.0), end_us=33.0,
+         hold_a=lambda t: 1.3, hold_b=lambda t: 2.8):
     """A readout trace: sh opens at opened_us, rselb of B and then of A are low over their
-    windows, and col follows col(t in us)."""
+    windows, and col and the holds follow their functions of t in us."""
     def low(t, window):
         return 0.0 if window[0] <= t < window[1] else 3.3
 
     table = []
     for index in range(round(end_us / STEP_US) + 1):
         t = index * STEP_US
-        table.append((t * 1e-6, col(t), 0.5, 2.0, 1.3, 2.8, low(t, read_a), low(t, read_b),
-                      3.3 if 5.0 <= t < opened_us else 0.0))
+        table.append((t * 1e-6, col(t), 0.5, 2.0, hold_a(t), hold_b(t), low(t, read_a),
+                      low(t, read_b), 3.3 if 5.0 <= t < opened_us else 0.0, 3.3))
     return table
 
 
@@ -48,6 +50,58 @@ def test_readings_at_the_end_of_each_read(tmp_path):
     assert figures["col_span_v"] == pytest.approx(1.3, abs=1e-9)
     assert figures["hold_low_v"] == pytest.approx(1.3) and figures["hold_high_v"] == 2.8
     assert (figures["out_low_v"], figures["out_high_v"]) == (0.5, 2.0)
+    assert figures["hold_over_supply_mv"] == pytest.approx(-500, abs=1e-6)
+
+
+def bump(height: float, at_us: float):
+    """A hold at 1.3 V with a 0.1 us step to height at at_us."""
+    return lambda t: height if at_us <= t < at_us + 0.1 else 1.3
+
+
+@pytest.mark.parametrize("hold_a, hold_b, over_mv", [
+    (bump(3.36, 20.0), bump(3.33, 25.0), 60.0),
+    (bump(3.33, 20.0), bump(3.36, 25.0), 60.0),
+    (bump(3.25, 14.0), bump(3.2, 30.0), -50.0)])
+def test_highest_hold_of_either_pixel_in_either_read(tmp_path, hold_a, hold_b, over_mv):
+    figures = dict(measure.readout(write(tmp_path, rows(settled, hold_a=hold_a,
+                                                         hold_b=hold_b))))
+    assert figures["hold_over_supply_mv"] == pytest.approx(over_mv, abs=1e-6)
+
+
+def test_hold_over_the_supply_outside_the_reads_is_not_counted(tmp_path):
+    # B's hold passes the supply while sampling, before either read
+    figures = dict(measure.readout(write(tmp_path, rows(settled, hold_b=bump(3.5, 8.0)))))
+    assert figures["hold_over_supply_mv"] == pytest.approx(-2000, abs=1e-6)
+
+
+def test_hold_over_the_supply_comes_out_before_an_unsettled_reading(tmp_path):
+    def drooping(t):
+        return settled(t) - (0.01 * (t - 14.0) if 14.0 <= t < 22.0 else 0.0)
+    printed = {}
+    with pytest.raises(measure.MeasureError, match=r"read before col has settled"):
+        for name, value in measure.readout(write(tmp_path, rows(drooping,
+                                                                hold_b=bump(3.45, 13.0)))):
+            printed[name] = value
+    assert printed["hold_over_supply_mv"] == pytest.approx(150, abs=1e-6)
+    assert "col_high_v" not in printed
+
+
+def test_reads_that_meet_at_one_rounded_edge_follow_each_other(tmp_path):
+    # B's rselb rises and A's falls over one 10 ns edge, sampled as ngspice wrote them at
+    # ss_hot; the two crossings differ in the last place
+    edge = [(175.000789e-6, 3.03969066, 0.260309335), (175.002366e-6, 2.51907199, 0.780928006),
+            (175.005522e-6, 1.47783465, 1.82216535), (175.008988e-6, 0.334042909, 2.96595709)]
+    table = rows(settled, read_b=(165.0, 175.0), read_a=(175.0, 185.0), opened_us=162.0,
+                 end_us=186.0)
+    table = [row for row in table if not 175.0 < row[0] * 1e6 < 175.01]
+    at = next(index for index, row in enumerate(table) if row[0] * 1e6 > 175.0)
+    for moment, rselb_b, rselb_a in reversed(edge):
+        table.insert(at, (moment, 0.0, 0.5, 2.0, 1.3, 2.8, rselb_a, rselb_b, 0.0, 3.3))
+    start_b = measure.edge([row[0] for row in table], [row[7] for row in table], rising=True)
+    start_a = measure.edge([row[0] for row in table], [row[6] for row in table], rising=False)
+    assert start_b > start_a
+    figures = dict(measure.readout(write(tmp_path, table)))
+    assert "col_span_v" in figures
 
 
 @pytest.mark.parametrize("slew_us", [9.85, 9.0])
@@ -86,7 +140,7 @@ def test_read_that_never_ends_fails(tmp_path):
 @pytest.mark.parametrize("content, message", [("", "empty file"),
                                               (NAMES + "\n", "no rows after the vector names"),
                                               (NAMES + "\n 0 1 2\n", "3 fields where the header"),
-                                              (NAMES + "\n" + " x" * 9 + "\n",
+                                              (NAMES + "\n" + " x" * 10 + "\n",
                                                "'x' is not a number")])
 def test_broken_readout_file_fails(tmp_path, content, message):
     (tmp_path / "readout.txt").write_text(content)

@@ -190,8 +190,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -240 0 0 {name=CH model=cap_mim_m3_1 W=3.0
 C {devices/lab_pin.sym} 800 -190 1 0 {name=l21 lab=vhb}
 C {devices/lab_wire.sym} 840 -300 0 0 {name=l22 lab=hold}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -300 0 0 {name=MF
-L=1
-W=2
+L=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
