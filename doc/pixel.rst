@@ -206,7 +206,9 @@ edges take 10 ns.
 
 A first pass of the transient finds the time at which case A's ``out`` is 1.5 V above its level
 and sets the assertion there, and a second pass writes each case's ``time``, ``out``, ``in``,
-``rst`` and detector current into ``reset_a.txt`` to ``reset_d.txt``. Each time runs from the
+``rst`` and detector current into ``reset_a.txt`` to ``reset_d.txt``. If case A's ``out`` has
+not reached that level by the end of the first pass, the deck prints an error naming the level and
+the time and quits ngspice with status 1 before the second pass. Each time runs from the
 ``rst`` edge to the last entry into the band, interpolated between samples 0.05 us apart.
 ``python3 -m akin_sizer.measure reset`` prints ``settle_a_us``, ``settle_b_us``, ``settle_c_us``,
 ``settle_c_release_us`` and their largest, ``settle_us``. It also prints case A's level
@@ -218,11 +220,12 @@ read each fail, with the case named.
 ``readout`` places two pixels in 110 fF mode on one ``col``, so the pixel that is not read loads
 the column as on the chip. Pixel A stays dark. Pixel B ramps with the ``ramp`` bench's 110 fF
 current until its ``out`` is 1.5 V above its level when the ramp started, found by a first pass,
-and then holds. ``col`` carries 2.5 pF for the column line: 1024 rows at the 18 um pitch in met2
-0.3 um wide, with the kit's cap-high extraction rules (23.5 aF/um2 and 46.0 aF/um per edge,
-1.83 pF), and the sources of the 1022 followers not on the bench (about 0.7 fF each). The column
-sink is a bench mirror of two nfet_g5v0d10v5 (5/2) fed by an ideal 1 uA reference. The bench
-drives the pixels' shared controls as follows.
+and then holds. If B's ``out`` has not got there by the end of the first pass, the deck stops
+ngspice with an error in the same way. ``col`` carries 2.5 pF for the column line: 1024 rows at
+the 18 um pitch in met2 0.3 um wide, with the kit's cap-high extraction rules (23.5 aF/um2 and
+46.0 aF/um per edge, 1.83 pF), and the sources of the 1022 followers not on the bench (about
+0.7 fF each). The column sink is a bench mirror of two nfet_g5v0d10v5 (5/2) fed by an ideal
+1 uA reference. The bench drives the pixels' shared controls as follows.
 
 .. list-table::
    :header-rows: 1

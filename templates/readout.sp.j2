@@ -47,6 +47,12 @@ Vrselba rselba 0 pwl(0 {vdd} {{ readout.read_a_us }}u {vdd} {{ readout.read_a_us
 tran {{ readout.step_us }}u {{ readout.find_us }}u 0 {{ readout.step_us }}u
 meas tran dark find v(xb.out) at={{ readout.ramp_us }}u
 let top = dark + {{ readout.swing_v }}
+* stop here if out never gets there: ngspice would run on with alterparam left empty
+let peak = vecmax(v(xb.out))
+if peak < top
+  echo "Error: first pass: pixel B's out, v(xb.out), never reaches $&top V ({{ readout.swing_v }} V above its level at {{ readout.ramp_us }} us) by {{ readout.find_us }} us; it peaks at $&peak V"
+  quit 1
+end
 meas tran across when v(xb.out)=$&top rise=1
 alterparam tramp = $&across
 reset

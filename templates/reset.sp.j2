@@ -45,6 +45,12 @@ Id ind sensed pwl(0 0 {{ reset.release_us }}u 0 {{ reset.release_us + reset.edge
 tran {{ reset.step_us }}u {{ reset.find_us }}u 0 {{ reset.step_us }}u
 meas tran dark find v(xa.out) at={{ reset.ramp_us }}u
 let top = dark + {{ reset.swing_v }}
+* stop here if out never gets there: ngspice would run on with alterparam left empty
+let peak = vecmax(v(xa.out))
+if peak < top
+  echo "Error: first pass: case A's out, v(xa.out), never reaches $&top V ({{ reset.swing_v }} V above its level at {{ reset.ramp_us }} us) by {{ reset.find_us }} us; it peaks at $&peak V"
+  quit 1
+end
 meas tran across when v(xa.out)=$&top rise=1
 alterparam tassert = $&across
 reset
