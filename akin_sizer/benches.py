@@ -101,27 +101,43 @@ def feedback_ff(pixel: Path, kit: Path, corner: str) -> dict[str, float]:
             for mode, names in FEEDBACK.items()}
 
 
-def ramp_timing(pixel: Path, kit: Path) -> dict[str, float]:
+def charged_ff(pixel: Path, kit: Path, sizes: Sizes) -> dict[str, float]:
+    """The capacitance that each mode's detector current charges at the cap-high corner, in fF,
+    with the sizer's lowest predicted gain."""
+    gain = 10 ** (min(sizes.gain_db.values()) / 20)
+    high = feedback_ff(pixel, kit, "high")
+
+    # The detector enters only through the finite gain, as (CF + Cdet + M1's gate) / A. M1's
+    # gate (8 fF to 10 fF) is not in the sizes and is left out, which shortens a stop time by
+    # about 0.01 us.
+    return {mode: high[mode] * WIRING + (high[mode] * WIRING + sizes.detector_ff) / gain
+            for mode in FEEDBACK}
+
+
+def ramp_timing(pixel: Path, kit: Path, sizes: Sizes) -> dict[str, float]:
     """Detector currents for 1.5 V in 100 us at typical capacitance, and a stop time that lets
     the slower mode travel 2 V at the cap-high corner."""
     typical = feedback_ff(pixel, kit, "nom")
-    high = feedback_ff(pixel, kit, "high")
+    charged = charged_ff(pixel, kit, sizes)
     timing = {f"current_{mode}_na": RAMP_V * typical[mode] / RAMP_US for mode in FEEDBACK}
-    travel_us = max(TRAVEL_V * high[mode] * WIRING / timing[f"current_{mode}_na"]
+    travel_us = max(TRAVEL_V * charged[mode] / timing[f"current_{mode}_na"]
                     for mode in FEEDBACK)
     timing.update(release_us=RELEASE_US, step_us=STEP_US,
                   stop_us=round(RELEASE_US + SETTLE_S * 1e6 + travel_us))
     return timing
 
 
-def reset_timing(pixel: Path, kit: Path, ramp: dict[str, float]) -> dict[str, float]:
+def reset_timing(pixel: Path, kit: Path, sizes: Sizes, ramp: dict[str, float]) \
+        -> dict[str, float]:
     """Times (us) and currents (nA) of the reset cases in 10 fF mode, from the ramp bench's
     10 fF current."""
     current = ramp["current_low_na"]
     ramp_us = RELEASE_US + DARK_US
-    find_us = ramp_us + RAMP_V * feedback_ff(pixel, kit, "high")["low"] * WIRING / current
+    find_us = ramp_us + RAMP_V * charged_ff(pixel, kit, sizes)["low"] / current
     bright_end_us = RELEASE_US + BRIGHT_US
     again_us = bright_end_us + HOLD_US
+
+    # the wait and the long reset are the specification's windows, whatever the detector
     stop_us = round(max(find_us, bright_end_us) + LONG_RESET_S * 1e6 + 50)
     if again_us + WAIT_S * 1e6 > stop_us:
         raise BenchError(f"case C's release at {again_us:g} us leaves less than the "
@@ -132,12 +148,13 @@ def reset_timing(pixel: Path, kit: Path, ramp: dict[str, float]) -> dict[str, fl
             "again_us": again_us, "step_us": RESET_STEP_US, "stop_us": stop_us}
 
 
-def readout_timing(pixel: Path, kit: Path, ramp: dict[str, float]) -> dict[str, float]:
+def readout_timing(pixel: Path, kit: Path, sizes: Sizes, ramp: dict[str, float]) \
+        -> dict[str, float]:
     """Times (us), currents and the column of the readout bench: B ramps in 110 fF mode with the
     ramp bench's current, both pixels sample, and B then A are read."""
     current = ramp["current_high_na"]
     ramp_us = RELEASE_US + DARK_US
-    find_us = round(ramp_us + RAMP_V * feedback_ff(pixel, kit, "high")["high"] * WIRING / current)
+    find_us = round(ramp_us + RAMP_V * charged_ff(pixel, kit, sizes)["high"] / current)
     sample_us = find_us + SAMPLE_US
     open_us = sample_us + SAMPLE_US
     read_b_us = open_us + 3
@@ -153,16 +170,16 @@ def readout_timing(pixel: Path, kit: Path, ramp: dict[str, float]) -> dict[str, 
             "logic_v": 1.65}
 
 
-def timing(pixel: Path, kit: Path) -> dict[str, dict[str, float]]:
-    ramp = ramp_timing(pixel, kit)
-    return {"ramp": ramp, "reset": reset_timing(pixel, kit, ramp),
-            "readout": readout_timing(pixel, kit, ramp)}
+def timing(pixel: Path, kit: Path, sizes: Sizes) -> dict[str, dict[str, float]]:
+    ramp = ramp_timing(pixel, kit, sizes)
+    return {"ramp": ramp, "reset": reset_timing(pixel, kit, sizes, ramp),
+            "readout": readout_timing(pixel, kit, sizes, ramp)}
 
 
 def render(sizes: Sizes, templates: Path, output: Path, options: str,
            timing: dict[str, dict[str, float]]) -> list[Path]:
-    """Every templates/NAME.sp.j2 as output/NAME.sp, filled from the sizes and each bench's
-    timing (ramp, reset)."""
+    """Every templates/NAME.sp.j2 as output/NAME.sp, filled from the sizes, with the detector of
+    their intent, and each bench's timing (ramp, reset, readout)."""
     templates, output = Path(templates), Path(output)
     if not templates.is_dir():
         raise BenchError(f"no template folder {templates}")
@@ -174,6 +191,7 @@ def render(sizes: Sizes, templates: Path, output: Path, options: str,
                                      undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True, autoescape=False)
     context = {"reference_na": sizes.reference_na,
+               "detector_ff": f"{sizes.detector_ff:.12g}",
                "bias": subcircuit("ctia_bias", BIAS_PORTS, sizes.bias),
                "options": options,
                "sizes": sizes,

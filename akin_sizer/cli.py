@@ -1,4 +1,6 @@
 import argparse
+import dataclasses
+import math
 import os
 import sys
 from pathlib import Path
@@ -6,7 +8,7 @@ from pathlib import Path
 from . import (benches, fit, ngspice, physics, prediction, schematic, settling, sizer, sweep,
                tables)
 from .corners import LIMITS, CornerError, read_corners
-from .sizes import SIZES, SizesError, read_sizes
+from .sizes import SIZES, SizesError, check_sizes, read_sizes
 
 
 def run_sweep(arguments: argparse.Namespace) -> int:
@@ -85,11 +87,26 @@ def run_schematic(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def capacitance_ff(text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a capacitance in fF above zero")
+    return value
+
+
 def run_benches(arguments: argparse.Namespace) -> int:
     options = ngspice.spice_options(arguments.config)
-    timing = benches.timing(arguments.pixel, ngspice.kit_root())
-    for path in benches.render(read_sizes(arguments.sizes), arguments.templates,
-                               arguments.output, options, timing):
+    sizes = read_sizes(arguments.sizes)
+    if arguments.detector_ff is not None:
+        intended = sizes.detector_ff
+        sizes = check_sizes(dataclasses.replace(sizes, detector_ff=arguments.detector_ff))
+        print(f"benches: detector {sizes.detector_ff:g} fF from --detector-ff, in place of the "
+              f"intent's {intended:g} fF; the amplifier stays as sized")
+    timing = benches.timing(arguments.pixel, ngspice.kit_root(), sizes)
+    for path in benches.render(sizes, arguments.templates, arguments.output, options, timing):
         print(f"benches: wrote {path}")
     return 0
 
@@ -165,6 +182,9 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--pixel", type=Path, default=Path("build/netlist/pixel.spice"),
                          help="pixel netlist, whose capacitors set the ramp timing")
     command.add_argument("--config", type=Path, default=ngspice.CONFIG)
+    command.add_argument("--detector-ff", type=capacitance_ff,
+                         help="detector capacitance in place of the intent's, for a study of the "
+                         "sized pixel on another detector")
     command.set_defaults(run=run_benches)
 
     command = commands.add_parser("check-prediction", help="the sizer's gm, gm/ID, gain and "

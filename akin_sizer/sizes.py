@@ -58,6 +58,8 @@ class Sizes:
     reference_na: float
     intent_file: str
     intent_sha256: str
+    detector_ff: float
+    gain_db: dict[str, float]
 
     def device(self, name: str) -> Device:
         for device in self.amplifier + self.bias:
@@ -127,6 +129,11 @@ def check_sizes(sizes: Sizes) -> Sizes:
         raise SizesError(f"{where}: the digest of {sizes.intent_file!r} is "
                          f"{sizes.intent_sha256!r}, not a sha256")
     _number(f"{where}: bias", "reference_na", sizes.reference_na)
+    _number(f"{where}: intent", "detector_ff", sizes.detector_ff)
+    if not isinstance(sizes.gain_db, dict) or not sizes.gain_db:
+        raise SizesError(f"{where}: no predicted gain_db at any corner")
+    for corner, gain in sizes.gain_db.items():
+        _number(f"{where}: corners: {corner}", "gain_db", gain)
     check_group(f"{where}: amplifier", sizes.amplifier, AMPLIFIER)
     check_group(f"{where}: bias", sizes.bias, BIAS)
     return sizes
@@ -136,6 +143,17 @@ def _group(where: str, entries, names: tuple[str, ...]) -> tuple[Device, ...]:
     if not isinstance(entries, list):
         raise SizesError(f"{where} is not a list of devices")
     return check_group(where, tuple(device_entry(where, entry) for entry in entries), names)
+
+
+def _gains(path: Path, corners) -> dict[str, float]:
+    if not isinstance(corners, dict) or not corners:
+        raise SizesError(f"{path}: corners is not a table of predictions by corner")
+    gains = {}
+    for corner, figures in corners.items():
+        if not isinstance(figures, dict) or "gain_db" not in figures:
+            raise SizesError(f"{path}: corners: {corner} has no gain_db")
+        gains[corner] = figures["gain_db"]
+    return gains
 
 
 def load(path: Path) -> dict:
@@ -154,7 +172,7 @@ def read_sizes(path: Path | str) -> Sizes:
     """The sizer's output, checked for every device and value that a view needs."""
     path = Path(path)
     data = load(path)
-    for key in ("amplifier", "bias", "intent_file", "inputs"):
+    for key in ("amplifier", "bias", "intent_file", "inputs", "intent", "corners"):
         if key not in data:
             raise SizesError(f"{path} has no {key}")
     bias = data["bias"]
@@ -164,6 +182,10 @@ def read_sizes(path: Path | str) -> Sizes:
     digest = data["inputs"].get(intent_file) if isinstance(data["inputs"], dict) else None
     if digest is None:
         raise SizesError(f"{path}: inputs hold no digest of {intent_file!r}")
+    intent = data["intent"]
+    if not isinstance(intent, dict) or "detector_ff" not in intent:
+        raise SizesError(f"{path}: intent has no detector_ff")
     return check_sizes(Sizes(path, _group(f"{path}: amplifier", data["amplifier"], AMPLIFIER),
                              _group(f"{path}: bias", bias["devices"], BIAS),
-                             bias["reference_na"], intent_file, digest))
+                             bias["reference_na"], intent_file, digest, intent["detector_ff"],
+                             _gains(path, data["corners"])))

@@ -125,9 +125,12 @@ Testbenches
 ``templates/reset.sp.j2``, ``templates/readout.sp.j2`` and ``templates/noise.sp.j2`` into
 ``build/benches/``. Each bench feeds the pixel's ``vdd`` from its own source and the sizer's bias
 network, with its ideal reference current, from another. The detector is an ideal current source
-from ``in`` to a detector common node at ground, with 100 fF across it. No column load is placed,
-``rselb`` is high and ``sh`` is low. The sources, the detector, the servo and the bias network are
-bench elements and not part of the pixel.
+from ``in`` to a detector common node at ground. The capacitance across it comes from the design
+intent (``detector_ff``, 100 fF), which the sizes carry. No column load is placed, ``rselb`` is
+high and ``sh`` is low. The sources, the detector, the servo and the bias network are bench
+elements and not part of the pixel. For a study of the pixel as sized on another detector,
+``benches`` takes ``--detector-ff``, which replaces the intent's value in every deck and its
+timing and leaves the sizes unchanged.
 
 ``openloop`` runs in 110 fF mode with ``rst`` low and a dark detector. A servo, clamped to the
 supply, sets ``in`` through 1 Gohm so that ``out`` is 1.65 V. The clamp is needed, because the
@@ -142,11 +145,13 @@ loop there. ``servo_shift_db`` is the change of that reading with the servo corn
 then released. The detector currents give 1.5 V in 100 us on the drawn capacitance at the typical
 corner (1.649 nA in 110 fF mode and 0.150 nA in 10 fF mode). The stop time lets the slower mode
 travel 2 V at the cap-high corner with 10 % more capacitance than drawn, which gives 188 us, so at
-the other corners the ramps run on into saturation. ``benches.ramp_timing`` computes the currents
-and the stop time from the capacitors of the pixel netlist and the kit's MIM parameters. The deck
-writes ``time``, ``out``, ``in``, ``rst`` and the detector current of each mode with ``wrdata``
-into ``ramp_high.txt`` and ``ramp_low.txt``, and ``python3 -m akin_sizer.measure ramp`` prints the
-figures from them.
+the other corners the ramps run on into saturation. The detector enters the stop time only through
+the amplifier's finite gain, as (CF + Cdet) / A with the sizer's lowest predicted gain, which adds
+0.11 us at 100 fF. The first passes of ``reset`` and ``readout`` are timed in the same way.
+``benches.ramp_timing`` computes the currents and the stop time from the capacitors of the pixel
+netlist, the kit's MIM parameters and the sizes. The deck writes ``time``, ``out``, ``in``,
+``rst`` and the detector current of each mode with ``wrdata`` into ``ramp_high.txt`` and
+``ramp_low.txt``, and ``python3 -m akin_sizer.measure ramp`` prints the figures from them.
 
 The ramp window starts 5 us after the release (t0) and ends where ``out`` has risen 1.5 V from
 its level at t0, interpolated between samples.
@@ -424,6 +429,56 @@ beta = CF1 / (CF1 + Cdet + M1's gate) = 0.0844, and out's load of 12.9 fF (read 
 loop's DC path through 1 Tohm) over beta gm1 (165 nS) gives a time constant of 0.928 us. The
 release kicks ``out`` 0.1887 V below its settled line, and 0.928 us times ln(0.1887 V / 2 mV)
 gives 4.22 us, where the bench reads 4.49 us. ``tests/test_settling.py`` holds this within 20 %.
+
+The pixel as sized for 100 fF keeps the ``reset_settle`` row up to a detector capacitance of 190 fF.
+Between 190 fF and 195 fF case C at ff_cold passes 20 us, and the row is lost there. A larger
+detector lowers the level at which MR joins ``in`` and ``out`` after the overexposure and adds to
+the capacitance that M4's current must lift (see the sizer's reference, section "Rules"). Near the
+limit case C grows by about 0.12 us per fF. The sizes and the pixel netlist were those of the 100 fF
+build, and only the detector in the deck was changed. The reset bench read ``settle_us`` in us, with
+the case that set it, as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector (fF)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 100
+     - 6.96 (C)
+     - 5.65 (C release)
+     - 8.63 (C)
+   * - 180
+     - 15.64 (C)
+     - 13.09 (C)
+     - 18.36 (C)
+   * - 185
+     - 16.18 (C)
+     - 13.57 (C)
+     - 18.97 (C)
+   * - 190
+     - 16.73 (C)
+     - 14.04 (C)
+     - 19.57 (C)
+   * - 195
+     - 17.26 (C)
+     - 14.52 (C)
+     - 20.17 (C)
+   * - 200
+     - 17.81 (C)
+     - 15.00 (C)
+     - 20.77 (C)
+
+Each row is one run of the ``settling`` command on decks rendered for that capacitance, here for
+190 fF::
+
+    build/venv/bin/python -m akin_sizer.cli benches build/sizes/pixel.json --detector-ff 190 \
+        --output build/detector/190/benches
+    build/venv/bin/python -m akin_sizer.cli settling build/sizes/pixel.json \
+        --deck build/detector/190/benches/reset.sp --runs build/detector/190/runs --workers 3
+
+The command's prediction column stays the sizer's for 100 fF and does not apply to these runs.
 
 Detector-bias mismatch
 ----------------------

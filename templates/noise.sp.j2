@@ -17,7 +17,7 @@ Xdut in vdd vss vbp vbpc vbnc 0 0 on 0 on 0 on col pixel
 
 * dark detector; its source is the input of the noise analysis and the probe of the AC run
 Idet in det dc 0 ac 1
-Cdet in det 100f
+Cdet in det {{ detector_ff }}f
 Vdet det 0 0
 
 * DC path from out to in, kept out of the noise; its corner with CF1 is about 16 Hz

@@ -25,7 +25,7 @@ Vrselb rselb 0 {vdd}
 
 * dark detector
 Idet in det 0
-Cdet in det 100f
+Cdet in det {{ detector_ff }}f
 Vdet det 0 0
 
 * servo holds out at 1.65 V, with its corner far below the 1 Hz read point; its output is

@@ -19,10 +19,10 @@ Xlow inlow vdd vss vbp vbpc vbnc rst 0 on 0 on 0 on collow pixel
 * detectors, 1.5 V in about 100 us at typical capacitance
 Ihigh inhigh sensehigh {{ "%.6g" | format(ramp.current_high_na) }}n
 Vsensehigh sensehigh det 0
-Cdethigh inhigh det 100f
+Cdethigh inhigh det {{ detector_ff }}f
 Ilow inlow senselow {{ "%.6g" | format(ramp.current_low_na) }}n
 Vsenselow senselow det 0
-Cdetlow inlow det 100f
+Cdetlow inlow det {{ detector_ff }}f
 Vdet det 0 0
 
 .control

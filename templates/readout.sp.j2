@@ -17,7 +17,7 @@ Xa ina vdd vss vbp vbpc vbnc rst on 0 sh shb vhb rselba col pixel
 Xb inb vdd vss vbp vbpc vbnc rst on 0 sh shb vhb rselbb col pixel
 {%- for pixel in "ab" %}
 Vsense{{ pixel }} sense{{ pixel }} det 0
-Cdet{{ pixel }} in{{ pixel }} det 100f
+Cdet{{ pixel }} in{{ pixel }} det {{ detector_ff }}f
 {%- endfor %}
 Vdet det 0 0
 Ia ina sensea 0

@@ -12,13 +12,13 @@ Vbias vddb 0 {vdd}
 
 * four pixels in 10 fF mode (gsel low, gselb high); sample switch open, row not selected, no
 * column load; each has a bias network of its own, so that no case kicks another through the
-* bias lines, and a detector with 100 fF across it and a sense source for its current
+* bias lines, and a detector with {{ detector_ff }} fF across it and a sense source for its current
 {%- for case in "abcd" %}
 X{{ case }} in{{ case }} vdd vss vbp{{ case }} vbpc{{ case }} vbnc{{ case }} rst{{ case }} 0 on 0 on 0 on col{{ case }} pixel
 Xbias{{ case }} vddb 0 vbp{{ case }} vbpc{{ case }} vbnc{{ case }} ctia_bias
 Iref{{ case }} vbp{{ case }} 0 {{ reference_na }}n
 Vsense{{ case }} sense{{ case }} det 0
-Cdet{{ case }} in{{ case }} det 100f
+Cdet{{ case }} in{{ case }} det {{ detector_ff }}f
 {%- endfor %}
 Vdet det 0 0
 

@@ -22,8 +22,8 @@ def pixel(repo: Path) -> Path:
 
 
 @pytest.fixture(scope="module")
-def timing(pixel: Path) -> dict:
-    return benches_timing(pixel, kit_root())
+def timing(pixel: Path, sizes: Sizes) -> dict:
+    return benches_timing(pixel, kit_root(), sizes)
 
 
 @pytest.fixture(scope="module")

@@ -18,8 +18,10 @@ def bench(repo: Path, tmp_path_factory) -> tuple[Path, float]:
     amplifier current (A) at its operating point."""
     base = tmp_path_factory.mktemp("noise")
     pixel = repo / "build/netlist/pixel.spice"
-    render(read_sizes(repo / "build/sizes/pixel.json"), repo / "templates", base / "benches",
-           ngspice.spice_options(repo / "signoff/pixel.toml"), timing(pixel, ngspice.kit_root()))
+    sizes = read_sizes(repo / "build/sizes/pixel.json")
+    render(sizes, repo / "templates", base / "benches",
+           ngspice.spice_options(repo / "signoff/pixel.toml"),
+           timing(pixel, ngspice.kit_root(), sizes))
     corner = next(corner for corner in read_corners(repo / "signoff/pixel.limits.toml")
                   if corner.name == "tt")
     folder = base / "tt"

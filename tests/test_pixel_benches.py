@@ -10,7 +10,6 @@ from akin_sizer.prediction import read_figures
 from akin_sizer.settling import bench_text
 from akin_sizer.sizes import read_sizes
 
-DETECTOR_FF = 100
 OPENLOOP = ("amp_current_na", "vdet_mv", "out_v", "gain_db", "servo_shift_db")
 
 
@@ -26,8 +25,9 @@ def benches(repo: Path, tmp_path_factory) -> Path:
     base = tmp_path_factory.mktemp("pixel")
     pixel = repo / "build/netlist/pixel.spice"
     options = ngspice.spice_options(repo / "signoff/pixel.toml")
-    render(read_sizes(repo / "build/sizes/pixel.json"), repo / "templates", base / "benches",
-           options, timing(pixel, ngspice.kit_root()))
+    sizes = read_sizes(repo / "build/sizes/pixel.json")
+    render(sizes, repo / "templates", base / "benches", options,
+           timing(pixel, ngspice.kit_root(), sizes))
     corner = next(corner for corner in read_corners(repo / "signoff/pixel.limits.toml")
                   if corner.name == "tt")
 
@@ -60,7 +60,7 @@ def test_ramp_slope_against_the_capacitance_by_hand(repo: Path, benches, sizes: 
     # predicted gain; M1's gate capacitance is left out of the finite-gain term (under 0.01 fF)
     drawn = feedback_ff(repo / "build/netlist/pixel.spice", ngspice.kit_root(), "nom")[mode]
     gain = 10 ** (sizes["corners"]["tt"]["gain_db"] / 20)
-    hand_ff = drawn + (drawn + DETECTOR_FF) / gain
+    hand_ff = drawn + (drawn + sizes["intent"]["detector_ff"]) / gain
 
     folder, _ = benches("ramp")
     figures = dict(measure.ramp(folder))
