@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from akin_sizer import ngspice
-from akin_sizer.benches import WIRING, feedback_ff, mim_parameters, render, timing
+from akin_sizer.benches import charged_ff, feedback_ff, mim_parameters, render, timing
 from akin_sizer.corners import read_corners
 from akin_sizer.settling import bench_text
 from akin_sizer.sizes import read_sizes
@@ -23,17 +23,19 @@ def rendered(repo: Path, program, tmp_path_factory) -> tuple[Path, dict]:
     program("ngspice")
     base = tmp_path_factory.mktemp("first_pass")
     pixel = repo / "build/netlist/pixel.spice"
-    times = timing(pixel, ngspice.kit_root())
-    render(read_sizes(repo / "build/sizes/pixel.json"), repo / "templates", base,
+    sizes = read_sizes(repo / "build/sizes/pixel.json")
+    times = timing(pixel, ngspice.kit_root(), sizes)
+    render(sizes, repo / "templates", base,
            ngspice.spice_options(repo / "signoff/pixel.toml"), times)
     return base, times
 
 
-def resized(pixel: Path, folder: Path, mode: str, factor: float) -> Path:
+def resized(repo: Path, folder: Path, mode: str, factor: float) -> Path:
     """A copy of the pixel with CF1 drawn so that the feedback capacitance of mode, at the
     typical corner, is factor times what the benches' first pass leaves room for."""
     kit = ngspice.kit_root()
-    room = feedback_ff(pixel, kit, "high")[mode] * WIRING
+    pixel = repo / "build/netlist/pixel.spice"
+    room = charged_ff(pixel, kit, read_sizes(repo / "build/sizes/pixel.json"))[mode]
     nominal = feedback_ff(pixel, kit, "nom")
     area, growth = mim_parameters(kit, "nom")
     wanted = factor * room - (nominal[mode] - nominal["low"])
@@ -57,7 +59,7 @@ def tt(repo: Path):
 def test_first_pass_stops_with_an_error_when_out_never_reaches_the_level(
         repo: Path, rendered, tmp_path: Path, monkeypatch, bench, mode, out, written):
     base, times = rendered
-    pixel = resized(repo / "build/netlist/pixel.spice", tmp_path, mode, 1.03)
+    pixel = resized(repo, tmp_path, mode, 1.03)
 
     # the runner also fails on the error line alone, so keep the exit status apart
     statuses = []
@@ -91,7 +93,7 @@ def test_first_pass_finds_the_crossing_just_inside_its_room(repo: Path, rendered
                                                             bench, mode, out, written):
     # the second pass is cut off after the first pass's reset; the bench tests run it whole
     base, times = rendered
-    pixel = resized(repo / "build/netlist/pixel.spice", tmp_path, mode, 0.97)
+    pixel = resized(repo, tmp_path, mode, 0.97)
     deck = (base / f"{bench}.sp").read_text()
     end = deck.index("\nreset\n") + len("\nreset\n")
     first = tmp_path / f"{bench}_first.sp"
