@@ -9,7 +9,7 @@ from akin_sizer.corners import read_corners
 from akin_sizer.prediction import read_figures
 from akin_sizer.settling import bench_text
 from akin_sizer.sizes import read_sizes
-from test_settling import DETECTOR_F, loop_at_tt
+from test_settling import loop_at_tt
 
 
 @pytest.fixture(scope="module")
@@ -44,7 +44,7 @@ def test_noise_against_the_shot_noise_of_m1_and_m4(repo: Path, bench, tmp_path: 
     loop = loop_at_tt(repo, tmp_path)
     feedback = 1e-15 * feedback_ff(repo / "build/netlist/pixel.spice", ngspice.kit_root(),
                                    "nom")["low"]
-    total = feedback + DETECTOR_F + loop["cgg1"]
+    total = feedback + loop["detector"] + loop["cgg1"]
     beta = feedback / total
     corner_hz = beta * loop["gm1"] / (2 * math.pi * loop["load"])
     bandwidth_hz = math.pi / 2 * corner_hz

@@ -11,7 +11,6 @@ from akin_sizer.corners import read_corners
 from akin_sizer.netlist import subcircuit
 from akin_sizer.sizes import BIAS_PORTS, read_sizes
 
-DETECTOR_F = 100e-15
 CASE_KEYS = [key for key, _ in settling.CASES]
 
 
@@ -67,18 +66,21 @@ def test_settling_model_within_30_percent_where_settle_us_is_set(bench, sizes):
 
 def loop_at_tt(repo: Path, folder: Path) -> dict[str, float]:
     """out's load, M1's gm and M1's gate capacitance at tt, in 10 fF mode with the loop's DC path
-    through 1 Tohm from out to in; the load is read at 100 MHz, far above the loop's bandwidth."""
+    through 1 Tohm from out to in, and the intent's detector (F); the load is read at 100 MHz,
+    far above the loop's bandwidth."""
     corner = next(corner for corner in read_corners(repo / "signoff/pixel.limits.toml")
                   if corner.name == "tt")
+    sizes = read_sizes(repo / "build/sizes/pixel.json")
     probe = "@m.xdut.x1.xm1.msky130_fd_pr__nfet_g5v0d10v5"
     body = "\n".join([
         f".param vdd={corner.vdd:g}",
         f".include {repo / 'build/netlist/pixel.spice'}",
-        subcircuit("ctia_bias", BIAS_PORTS, read_sizes(repo / "build/sizes/pixel.json").bias),
+        subcircuit("ctia_bias", BIAS_PORTS, sizes.bias),
         "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Von on 0 {vdd}", "Vbias vddb 0 {vdd}",
-        "Xbias vddb 0 vbp vbpc vbnc ctia_bias", "Iref vbp 0 100n",
+        "Xbias vddb 0 vbp vbpc vbnc ctia_bias", f"Iref vbp 0 {sizes.reference_na:g}n",
         "Xdut in vdd vss vbp vbpc vbnc 0 0 on 0 on 0 on col pixel",
-        "Cdet in 0 100f", "Rloop xdut.out in 1e12", "Itest 0 xdut.out dc 0 ac 1"])
+        f"Cdet in 0 {sizes.detector_ff:g}f", "Rloop xdut.out in 1e12",
+        "Itest 0 xdut.out dc 0 ac 1"])
     control = "\n".join([
         "op", f'echo "gm1 = $&{probe}[gm]"', f'echo "cgg1 = $&{probe}[cgg]"',
         "ac lin 1 100meg 100meg",
@@ -87,7 +89,8 @@ def loop_at_tt(repo: Path, folder: Path) -> dict[str, float]:
                         ngspice.spice_options(repo / "signoff/pixel.toml"))
     log = ngspice.run(text, folder)
     found = dict(re.findall(r"^(gm1|cgg1|load) = (\S+)$", log, re.MULTILINE))
-    return {name: float(value) for name, value in found.items()}
+    return {"detector": 1e-15 * sizes.detector_ff,
+            **{name: float(value) for name, value in found.items()}}
 
 
 def test_release_time_against_the_loop_time_constant(repo: Path, bench, tmp_path: Path):
@@ -97,7 +100,7 @@ def test_release_time_against_the_loop_time_constant(repo: Path, bench, tmp_path
     loop = loop_at_tt(repo, tmp_path)
     feedback = feedback_ff(repo / "build/netlist/pixel.spice", ngspice.kit_root(), "nom")["low"]
     feedback *= 1e-15
-    beta = feedback / (feedback + DETECTOR_F + loop["cgg1"])
+    beta = feedback / (feedback + loop["detector"] + loop["cgg1"])
     tau = loop["load"] / (beta * loop["gm1"])
 
     trace = measure.read_wrdata(runs / "tt" / "reset_b.txt")
