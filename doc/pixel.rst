@@ -564,10 +564,11 @@ the dark reading by 0.10 V to 0.15 V, so that a 0.8 V lift keeps ``col_low_v``. 
 place of 5 us, because with 5 us B's ``out`` was still 67 mV under its level at ss_hot when ``sh``
 opened.
 
-The table sets the earlier design (2/1 follower, 1 V lift, 5 us sample, the readout deck of
-commit b147dda run at each point with ``signoff sim``) beside the current one (the sign-off run of
-``make test``). Earlier, at -40 C and 3.0 V, ``col_low_v`` and ``col_span_v`` had no value because
-the drooping reading was refused.
+The table sets the earlier design (2/1 follower, 1 V lift, 5 us sample) beside the current one
+(the sign-off run of ``make test``). The earlier figures come from the readout deck of commit
+b147dda, run at each point with the kit's models and settings, and its hold heights were read from
+those runs' waveforms, because its measure script did not print them. Earlier, at -40 C and 3.0 V,
+``col_low_v`` and ``col_span_v`` had no value because the drooping reading was refused.
 
 .. list-table::
    :header-rows: 1
