@@ -122,11 +122,10 @@ def charged_ff(pixel: Path, kit: Path, sizes: Sizes) -> dict[str, float]:
             for mode in FEEDBACK}
 
 
-def ramp_timing(pixel: Path, kit: Path, sizes: Sizes) -> dict[str, float]:
+def ramp_timing(pixel: Path, kit: Path, charged: dict[str, float]) -> dict[str, float]:
     """Detector currents for 1.5 V in 100 us at typical capacitance, and a stop time that lets
-    the slower mode travel 2 V at the cap-high corner."""
+    the slower mode travel 2 V on the charged capacitance."""
     typical = feedback_ff(pixel, kit, "nom")
-    charged = charged_ff(pixel, kit, sizes)
     timing = {f"current_{mode}_na": RAMP_V * typical[mode] / RAMP_US for mode in FEEDBACK}
     travel_us = max(TRAVEL_V * charged[mode] / timing[f"current_{mode}_na"]
                     for mode in FEEDBACK)
@@ -135,13 +134,12 @@ def ramp_timing(pixel: Path, kit: Path, sizes: Sizes) -> dict[str, float]:
     return timing
 
 
-def reset_timing(pixel: Path, kit: Path, sizes: Sizes, ramp: dict[str, float]) \
-        -> dict[str, float]:
+def reset_timing(charged: dict[str, float], ramp: dict[str, float]) -> dict[str, float]:
     """Times (us) and currents (nA) of the reset cases in 10 fF mode, from the ramp bench's
     10 fF current."""
     current = ramp["current_low_na"]
     ramp_us = RELEASE_US + DARK_US
-    find_us = ramp_us + RAMP_V * charged_ff(pixel, kit, sizes)["low"] / current
+    find_us = ramp_us + RAMP_V * charged["low"] / current
     bright_end_us = RELEASE_US + BRIGHT_US
     again_us = bright_end_us + HOLD_US
 
@@ -156,13 +154,12 @@ def reset_timing(pixel: Path, kit: Path, sizes: Sizes, ramp: dict[str, float]) \
             "again_us": again_us, "step_us": RESET_STEP_US, "stop_us": stop_us}
 
 
-def readout_timing(pixel: Path, kit: Path, sizes: Sizes, ramp: dict[str, float]) \
-        -> dict[str, float]:
+def readout_timing(charged: dict[str, float], ramp: dict[str, float]) -> dict[str, float]:
     """Times (us), currents and the column of the readout bench: B ramps in 110 fF mode with the
     ramp bench's current, both pixels sample, and B then A are read."""
     current = ramp["current_high_na"]
     ramp_us = RELEASE_US + DARK_US
-    find_us = round(ramp_us + RAMP_V * charged_ff(pixel, kit, sizes)["high"] / current)
+    find_us = round(ramp_us + RAMP_V * charged["high"] / current)
     sample_us = find_us + SAMPLE_DELAY_US
     open_us = sample_us + SAMPLE_US
     read_b_us = open_us + 3
@@ -179,9 +176,10 @@ def readout_timing(pixel: Path, kit: Path, sizes: Sizes, ramp: dict[str, float])
 
 
 def timing(pixel: Path, kit: Path, sizes: Sizes) -> dict[str, dict[str, float]]:
-    ramp = ramp_timing(pixel, kit, sizes)
-    return {"ramp": ramp, "reset": reset_timing(pixel, kit, sizes, ramp),
-            "readout": readout_timing(pixel, kit, sizes, ramp)}
+    charged = charged_ff(pixel, kit, sizes)
+    ramp = ramp_timing(pixel, kit, charged)
+    return {"ramp": ramp, "reset": reset_timing(charged, ramp),
+            "readout": readout_timing(charged, ramp)}
 
 
 def render(sizes: Sizes, templates: Path, output: Path, options: str,
