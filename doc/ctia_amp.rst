@@ -128,12 +128,18 @@ a device. Signals leave the ring on met2. The cell measures 30.12 um by 10.40 um
 Magic writes the tip implant (hvntm, 125/20) of each nfet into the device cells. The sign-off's
 KLayout deck checks only hvntm's width and spacing, and Magic ignores hvntm when it reads GDS and
 grows it back from the device layers, so neither would see a missing implant. The project's own
-check, ``python -m akin_sizer.layout.rules GDS [CELL]``, flattens the cell and holds rule hvntm.3
-alone: hvntm must enclose every n+ diffusion (diff under nsdm and hvi, outside nwell) by
-0.185 um. It prints one line per diffusion and, for a miss, each short edge or uncovered area in
-um. ``make check`` runs it on every layout in ``build/gds/``. On the clean build both nfet
-diffusions (M1 at 14.685 um to 18.925 um, M2 at 20.045 um to 28.625 um) are enclosed by exactly
-0.185 um.
+check, ``python -m akin_sizer.layout.rules GDS [CELL]``, flattens the cell and holds rule hvntm.3:
+hvntm must enclose every n+ diffusion (diff under nsdm and hvi, outside nwell) by 0.185 um. It
+prints one line per diffusion and, for a miss, each short edge or uncovered area in um. ``make
+check`` runs it on every layout in ``build/gds/``. On the clean build both nfet diffusions (M1 at
+14.685 um to 18.925 um, M2 at 20.045 um to 28.625 um) are enclosed by exactly 0.185 um.
+
+The same run holds capm.10, which neither the sign-off's KLayout deck nor Magic checks: no edge of
+nwell, diff, tap, poly, li1 or met1 may lie inside capm (89/44), so only met2 wiring, or a plane
+that covers the whole capacitor, runs under a MIM. It prints one line per merged capm polygon,
+naming the layer and the extent of any edge inside it. A cell without capm, such as the
+amplifier, gets a line saying there is no MIM to check and passes. The command fails if either
+rule is broken.
 
 Testbench
 ---------

@@ -118,8 +118,10 @@ def test_layout_without_thick_oxide_nfet_fails(draw):
 
 
 def test_missing_file_fails(tmp_path, capsys):
-    assert rules.main([str(tmp_path / "absent.gds")]) == 2
-    assert "layout" in capsys.readouterr().err
+    path = tmp_path / "absent.gds"
+    assert rules.main([str(path)]) == 2
+    printed = capsys.readouterr()
+    assert f"layout {path} is missing" in printed.err and printed.out == ""
 
 
 def test_missing_cell_fails(draw, capsys):
@@ -132,7 +134,128 @@ def test_garbled_file_fails(tmp_path, capsys):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58garbage")
     assert rules.main([str(path)]) == 2
-    assert f"cannot read {path}" in capsys.readouterr().err
+    printed = capsys.readouterr()
+    assert f"cannot read {path}" in printed.err and printed.out == ""
+
+
+# capm.10
+
+def capacitor(canvas: Canvas, x: float, y: float, size: float = 5.0) -> None:
+    canvas.box("met3", x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
+    canvas.box("capm", x, y, x + size, y + size)
+
+
+def mim_case(draw, *drawings):
+    return draw(lambda canvas: nfet(canvas, 0, 0), lambda canvas: capacitor(canvas, 20, 0),
+                *drawings)
+
+
+def mim_lines(path: Path) -> list[tuple[bool, str]]:
+    return rules.check_mim(path)[1]
+
+
+@pytest.mark.parametrize("reach, passes", [(0.005, False), (-0.005, True)])
+def test_poly_reaching_under_capm_fails_and_stopping_short_passes(draw, reach, passes):
+    path = mim_case(draw, lambda canvas: canvas.box("poly", 18, 2, 20 + reach, 2.5))
+    (passed, text), = mim_lines(path)
+    assert passed == passes
+    if not passes:
+        assert text == ("capm at (20.000, 0.000; 25.000, 5.000) um: poly 3 edges within "
+                        "(20.000, 2.000; 20.005, 2.500) um")
+    assert rules.main([str(path)]) == (0 if passes else 1)
+
+
+@pytest.mark.parametrize("layer", rules.UNDER_MIM)
+def test_each_listed_layer_under_capm_fails(draw, layer):
+    (passed, text), = mim_lines(mim_case(draw, lambda canvas: canvas.box(layer, 21, 1, 22, 2)))
+    assert not passed and text.endswith(f": {layer} 4 edges within (21.000, 1.000; 22.000, "
+                                        f"2.000) um")
+
+
+@pytest.mark.parametrize("layer, box", [("met1", (19, -1, 26, 6)), ("met2", (21, 2, 24, 2.5))])
+def test_met1_plane_over_the_whole_capacitor_and_met2_under_it_pass(draw, layer, box):
+    path = mim_case(draw, lambda canvas: canvas.box(layer, *box))
+    assert mim_lines(path) == [(True, "capm at (20.000, 0.000; 25.000, 5.000) um clear of nwell, "
+                                      "diff, tap, poly, li1 and met1")]
+
+
+@pytest.mark.parametrize("broken_first", [True, False])
+def test_the_broken_capacitor_is_named_whichever_is_drawn_first(draw, broken_first):
+    def broken(canvas):
+        capacitor(canvas, 30, 2)
+        canvas.box("li1", 31, 3, 32, 3.5)
+
+    whole = partial(capacitor, x=20, y=0)
+    path = draw(lambda canvas: nfet(canvas, 0, 0), *((broken, whole) if broken_first
+                                                      else (whole, broken)))
+    verdicts = {text.split(" um")[0]: passed for passed, text in mim_lines(path)}
+    assert verdicts == {"capm at (20.000, 0.000; 25.000, 5.000)": True,
+                        "capm at (30.000, 2.000; 35.000, 7.000)": False}
+
+
+def test_layout_without_capm_says_so_and_passes(draw, capsys):
+    path = draw(lambda canvas: nfet(canvas, 0, 0))
+    assert mim_lines(path) == []
+    assert rules.main([str(path)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "rules: capm.10 has no MIM to check, rules_case has no capm (89/44)" in printed
+    assert printed[-1] == f"rules: capm.10 met in {path}"
+
+
+def test_one_invocation_runs_both_rules(draw):
+    path = mim_case(draw, lambda canvas: canvas.box("met1", 22, 1, 23, 4))
+    run = subprocess.run([sys.executable, "-m", "akin_sizer.layout.rules", str(path)],
+                         capture_output=True, text=True)
+    assert run.returncode == 1
+    printed = run.stdout.splitlines()
+    assert f"rules: hvntm.3 met in {path}" in printed
+    assert any(line.startswith("rules capm.10 FAIL  capm at (20.000") for line in printed)
+    assert printed[-1] == f"rules: capm.10 broken in {path}"
+
+
+def pixel(path: Path) -> Path:
+    layout = db.Layout()
+    layout.dbu = 0.001
+    holder = layout.create_cell("pixel_CF2")
+    capacitor(Canvas(layout, holder), 0, 0, size=4.0)
+    top = layout.create_cell("pixel")
+    canvas = Canvas(layout, top)
+    canvas.box("hvi", -2.0, -2.0, 12.0, 6.0)
+    nfet(canvas, 0, 0)
+    top.insert(db.DCellInstArray(holder.cell_index(), db.DTrans(db.DVector(20, 1))))
+    layout.write(str(path))
+    return path
+
+
+def plant(repo: Path, path: Path, *device: str) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, str(repo / "tests/faults/met1_under_mim.py"),
+                           str(path), *device], capture_output=True, text=True)
+
+
+def test_met1_strip_planted_under_the_mim_fails(repo, tmp_path, capsys):
+    clean = pixel(tmp_path / "pixel.gds")
+    copy = tmp_path / "planted.gds"
+    shutil.copy(clean, copy)
+    planted = plant(repo, copy)
+    assert planted.returncode == 0, planted.stderr
+    assert "drew met1" in planted.stdout
+
+    assert rules.main([str(clean)]) == 0
+    assert rules.main([str(copy)]) == 1
+    printed = capsys.readouterr().out.splitlines()
+    assert f"rules: capm.10 met in {clean}" in printed
+    assert f"rules: capm.10 broken in {copy}" in printed
+    assert ("rules capm.10 FAIL  capm at (20.000, 1.000; 24.000, 5.000) um: met1 4 edges within "
+            "(20.300, 2.850; 23.700, 3.150) um") in printed
+
+
+def test_planting_without_the_capacitor_cell_fails(repo, tmp_path):
+    path = pixel(tmp_path / "pixel.gds")
+    before = path.read_bytes()
+    planted = plant(repo, path, "CF9")
+    assert planted.returncode == 1
+    assert f"{path} has no cell pixel_CF9" in planted.stderr
+    assert path.read_bytes() == before
 
 
 # the built amplifier

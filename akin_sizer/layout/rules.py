@@ -10,6 +10,9 @@ from .reading import read_cell
 RULE = "hvntm.3"
 ENCLOSURE_UM = 0.185
 
+MIM_RULE = "capm.10"
+UNDER_MIM = ("nwell", "diff", "tap", "poly", "li1", "met1")
+
 
 class RulesError(Exception):
     pass
@@ -44,6 +47,17 @@ def check(path: Path | str, cell_name: str | None = None) -> tuple[str, list[tup
     """hvntm.3 on every thick-oxide n+ diffusion: one (passed, text) line per diffusion, with
     each place where the enclosure is short or missing."""
     layout, cell = load(path, cell_name)
+    return cell.name, tip_implant(layout, cell, path)
+
+
+def check_mim(path: Path | str, cell_name: str | None = None) -> tuple[str, list[tuple[bool, str]]]:
+    """capm.10 on every capacitor: one (passed, text) line per merged capm polygon, none if the
+    cell has no capm."""
+    layout, cell = load(path, cell_name)
+    return cell.name, mim_clearance(layout, cell)
+
+
+def tip_implant(layout: db.Layout, cell: db.Cell, path: Path | str) -> list[tuple[bool, str]]:
     diffusions = n_diffusions(layout, cell)
     if not diffusions:
         raise RulesError(f"{cell.name} in {path} has no n+ diffusion under hvi outside nwell, "
@@ -65,7 +79,35 @@ def check(path: Path | str, cell_name: str | None = None) -> tuple[str, list[tup
             results.extend((False, f"{where}: {place}") for place in places)
         else:
             results.append((True, f"{where} enclosed by at least {ENCLOSURE_UM:.3f} um"))
-    return cell.name, results
+    return results
+
+
+def mim_clearance(layout: db.Layout, cell: db.Cell) -> list[tuple[bool, str]]:
+    capacitors = sorted(region(layout, cell, "capm").merged().each(),
+                        key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    edges = {name: region(layout, cell, name).merged().edges() for name in UNDER_MIM}
+
+    results = []
+    for capacitor in capacitors:
+        # inside_part leaves out edge parts on the capm boundary, so a plane that covers the
+        # whole capacitor, or stops exactly at its edge, passes as the kit's deck has it
+        places = []
+        for name, layer_edges in edges.items():
+            inside = layer_edges.inside_part(db.Region(capacitor))
+            if inside.is_empty():
+                continue
+            count = inside.count()
+            if count == 1:
+                places.append(f"{name} edge at {um(inside.bbox(), layout.dbu)}")
+            else:
+                places.append(f"{name} {count} edges within {um(inside.bbox(), layout.dbu)}")
+        where = f"capm at {um(capacitor.bbox(), layout.dbu)}"
+        if places:
+            results.append((False, f"{where}: {'; '.join(places)}"))
+        else:
+            results.append((True, f"{where} clear of {', '.join(UNDER_MIM[:-1])} and "
+                                  f"{UNDER_MIM[-1]}"))
+    return results
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -74,19 +116,34 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("cell", nargs="?")
     args = parser.parse_args(argv)
     try:
-        name, results = check(args.gds, args.cell)
+        layout, cell = load(args.gds, args.cell)
+        results = tip_implant(layout, cell, args.gds)
+        capacitors = mim_clearance(layout, cell)
     except RulesError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 2
+    name = cell.name
+
     print(f"rules: {RULE} alone, hvntm (125/20) around every n+ diffusion (65/20 under 93/44 and "
           f"75/20, outside 64/20) of {name}, flattened, by {ENCLOSURE_UM:.3f} um")
     for passed, text in results:
         print(f"rules {RULE} {'pass' if passed else 'FAIL'}  {text}")
-    if all(passed for passed, _ in results):
+    tip_met = all(passed for passed, _ in results)
+    if tip_met:
         print(f"rules: {RULE} met in {args.gds}")
-        return 0
-    print(f"rules: {RULE} broken in {args.gds}")
-    return 1
+    else:
+        print(f"rules: {RULE} broken in {args.gds}")
+
+    layers = [f"{layer} ({'/'.join(map(str, DRAWING[layer]))})" for layer in UNDER_MIM]
+    print(f"rules: {MIM_RULE}, no edge of {', '.join(layers[:-1])} or {layers[-1]} inside "
+          f"capm (89/44) of {name}, flattened")
+    if not capacitors:
+        print(f"rules: {MIM_RULE} has no MIM to check, {name} has no capm (89/44)")
+    for passed, text in capacitors:
+        print(f"rules {MIM_RULE} {'pass' if passed else 'FAIL'}  {text}")
+    mim_met = all(passed for passed, _ in capacitors)
+    print(f"rules: {MIM_RULE} {'met' if mim_met else 'broken'} in {args.gds}")
+    return 0 if tip_met and mim_met else 1
 
 
 if __name__ == "__main__":
