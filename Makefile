@@ -107,6 +107,7 @@ $(GDS): $(DEVICES)/.drawn $(wildcard akin_sizer/layout/*.py) akin_sizer/sizes.py
 # the project's own checks, on the clean build
 check: views | $(STAMP)
 	$(RUN) -m akin_sizer.layout.ring $(GDS)
+	$(RUN) -m akin_sizer.layout.ring $(BUILD)/gds/pixel.gds --devices-from ctia_amp
 	for layout in $(BUILD)/gds/*.gds; do $(RUN) -m akin_sizer.layout.rules $$layout || exit 1; done
 	$(RUN) -m akin_sizer.cli check-prediction $(SIZES) --workers $(WORKERS) \
 	    --runs $(BUILD)/runs/prediction

@@ -49,8 +49,8 @@ def draw(tmp_path):
     return write_case
 
 
-def verdict(path) -> dict[str, bool]:
-    return {layer: passed for layer, passed, _ in ring.check(path)}
+def verdict(path, **options) -> dict[str, bool]:
+    return {layer: passed for layer, passed, _ in ring.check(path, **options)}
 
 
 def test_intact_ring_passes(draw):
@@ -125,3 +125,119 @@ def test_tap_gap_bridged_at_finer_grid(tmp_path):
     path = tmp_path / "fine.gds"
     layout.write(str(path))
     assert verdict(path) == {"tap": False, "li1": True, "met1": True}
+
+
+CORE = "ctia_amp"
+OUTSIDE = (8, 2)
+
+
+@pytest.fixture
+def draw_pixel(tmp_path):
+    def write_pixel(cuts=(), gates=((2, 2),), top_gates=(), top_boxes=(),
+                    placements=(db.DTrans(),)):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        core = layout.create_cell(CORE)
+        canvas = Canvas(layout, core)
+        canvas.tap_ring(INNER, WIDTH)
+        for x, y in gates:
+            gate(canvas, x, y)
+        for layers, area in cuts:
+            cut(layout, core, layers, area)
+
+        pixel = layout.create_cell("pixel")
+        for placement in placements:
+            pixel.insert(db.DCellInstArray(core.cell_index(), placement))
+        canvas = Canvas(layout, pixel)
+        for x, y in top_gates:
+            gate(canvas, x, y)
+        for name, area in top_boxes:
+            canvas.box(name, area.left, area.bottom, area.right, area.top)
+
+        path = tmp_path / "pixel.gds"
+        layout.write(str(path))
+        return path
+    return write_pixel
+
+
+def test_pixel_switch_outside_core_ring(draw_pixel):
+    path = draw_pixel(top_gates=(OUTSIDE,))
+    assert verdict(path, devices_from=CORE) == {"tap": True, "li1": True, "met1": True}
+    assert ring.main([str(path), "--devices-from", CORE]) == 0
+    assert verdict(path)["tap"] is False
+    assert ring.main([str(path)]) == 1
+
+
+def test_output_names_the_device_source(draw_pixel, capsys):
+    path = draw_pixel(top_gates=(OUTSIDE,), placements=(db.DTrans(), db.DTrans(db.DVector(20, 0))))
+    assert ring.main([str(path), "--devices-from", CORE, "--cell", "pixel"]) == 0
+    out = capsys.readouterr().out
+    assert "2 devices, 1 from each of 2 placements of ctia_amp" in out
+    assert "r0 20,0" in out
+
+
+def test_core_ring_cut_fails_in_pixel(draw_pixel):
+    path = draw_pixel(cuts=[(RING_LAYERS, SEGMENT)], top_gates=(OUTSIDE,))
+    assert verdict(path, devices_from=CORE) == {"tap": False, "li1": False, "met1": False}
+    assert ring.main([str(path), "--devices-from", CORE]) == 1
+
+
+def test_core_gate_outside_its_ring_fails(draw_pixel):
+    path = draw_pixel(gates=((2, 2), (6.5, 2)))
+    assert verdict(path, devices_from=CORE)["tap"] is False
+    assert ring.main([str(path), "--devices-from", CORE]) == 1
+
+
+# the check reads the flattened pixel, so pixel-level shapes over a gap in the core's
+# ring close it
+def test_pixel_tap_bridges_core_tap_gap(draw_pixel):
+    gapped = draw_pixel(cuts=[(("tap",), GAP)])
+    assert verdict(gapped, devices_from=CORE) == {"tap": False, "li1": True, "met1": True}
+    bridged = draw_pixel(cuts=[(("tap",), GAP)], top_boxes=[("tap", SEGMENT)])
+    assert verdict(bridged, devices_from=CORE) == {"tap": True, "li1": True, "met1": True}
+
+
+@pytest.mark.parametrize("metal", ["li1", "met1"])
+def test_pixel_metal_bridges_core_metal_gap(draw_pixel, metal):
+    gapped = draw_pixel(cuts=[((metal,), GAP)])
+    assert verdict(gapped, devices_from=CORE)[metal] is False
+    bridged = draw_pixel(cuts=[((metal,), GAP)], top_boxes=[(metal, SEGMENT)])
+    assert verdict(bridged, devices_from=CORE) == {"tap": True, "li1": True, "met1": True}
+
+
+# an off-centre gate and a far displacement, so untransformed gates would land outside
+@pytest.mark.parametrize("rotation", [db.DTrans.R90, db.DTrans.R180, db.DTrans.R270,
+                                      db.DTrans.M0, db.DTrans.M45, db.DTrans.M90])
+def test_rotated_or_mirrored_core_passes(draw_pixel, rotation):
+    path = draw_pixel(gates=((1, 3),), top_gates=((30, 30),),
+                      placements=(db.DTrans(rotation, db.DVector(20, 10)),))
+    assert verdict(path, devices_from=CORE) == {"tap": True, "li1": True, "met1": True}
+
+
+BAD_SOURCES = {
+    "absent": (dict(), "absent", "has no cell absent"),
+    "unplaced": (dict(placements=()), CORE, "not placed under pixel"),
+    "gateless": (dict(gates=(), top_gates=(OUTSIDE,)), CORE, "ctia_amp .* no transistor gates"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_SOURCES))
+def test_bad_device_source_exits_2(draw_pixel, capsys, case):
+    options, source, message = BAD_SOURCES[case]
+    path = draw_pixel(**options)
+    with pytest.raises(RingError, match=message):
+        ring.check(path, "pixel", source)
+    assert ring.main([str(path), "--cell", "pixel", "--devices-from", source]) == 2
+    assert capsys.readouterr().err.startswith("ring: ")
+
+
+@pytest.mark.parametrize("name, message", [("absent.gds", "is missing"),
+                                           ("garbage.gds", "cannot read")])
+def test_unreadable_pixel_exits_2(tmp_path, capsys, name, message):
+    path = tmp_path / name
+    if name == "garbage.gds":
+        path.write_bytes(bytes(range(256)) * 16)
+    with pytest.raises(RingError, match=message):
+        ring.check(path, devices_from=CORE)
+    assert ring.main([str(path), "--devices-from", CORE]) == 2
+    assert capsys.readouterr().err.startswith("ring: ")
