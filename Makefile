@@ -92,17 +92,24 @@ $(BENCHES)/.rendered: $(SIZES) $(PIXEL_NETLIST) $(wildcard templates/*.sp.j2) si
 	$(RUN) -m akin_sizer.cli benches $(SIZES) --pixel $(PIXEL_NETLIST) --output $(BENCHES)
 	touch $@
 
-layout: $(GDS)
+PIXEL_GDS := $(BUILD)/gds/pixel.gds
 
-$(DEVICES)/.drawn: $(SIZES) layout/devices.tcl
+layout: $(GDS) $(PIXEL_GDS)
+
+$(DEVICES)/.drawn: $(SIZES) $(PIXEL_NETLIST) layout/devices.tcl
 	rm -rf $(DEVICES)
-	SIZES=$(SIZES) DEVICES=$(DEVICES) \
+	SIZES=$(SIZES) PIXEL=$(PIXEL_NETLIST) DEVICES=$(DEVICES) \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > $(BUILD)/devices.log 2>&1 \
 	    || { tail -5 $(BUILD)/devices.log; exit 1; }
 	touch $@
 
 $(GDS): $(DEVICES)/.drawn $(wildcard akin_sizer/layout/*.py) akin_sizer/sizes.py | $(STAMP)
 	$(RUN) -m akin_sizer.layout.amplifier --sizes $(SIZES) --devices $(DEVICES) --output $@
+
+# the pixel places the core from its GDS and the rest from the floorplan
+$(PIXEL_GDS): $(GDS) $(PIXEL_NETLIST) layout/pixel.toml akin_sizer/netlist.py | $(STAMP)
+	$(RUN) -m akin_sizer.layout.pixel --netlist $(PIXEL_NETLIST) --core $(GDS) \
+	    --devices $(DEVICES) --output $@
 
 # the project's own checks, on the clean build
 check: views | $(STAMP)

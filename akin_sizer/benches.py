@@ -49,8 +49,10 @@ SAMPLE_US = 10
 LIFT_V = 0.8
 READOUT_STEP_US = 0.02
 
-# the stop time allows this much device and wiring capacitance beyond the drawn capacitors
-WIRING = 1.1
+# The stop time allows this much device and wiring capacitance beyond the drawn capacitors. The
+# extracted pixel's 10 fF mode charges 11 % to 17 % more than the kit's formula, mostly the
+# plates' own coupling, and its 110 fF mode 6 % to 8 % more.
+WIRING = 1.25
 
 FEEDBACK = {"high": ("CF1", "CF2"), "low": ("CF1",)}
 MIM_PARAMETERS = "libs.tech/combined/continuous/parameters_cap_{corner}.spice"

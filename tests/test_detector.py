@@ -80,13 +80,13 @@ def test_100_ff_timing_is_that_of_the_drawn_capacitors(repo, pixel):
 # the stop times through the finite gain
 
 def test_detector_reaches_the_stop_times_through_the_lowest_gain(repo, pixel, edited_sizes):
-    # 20 pF over the gain adds about 1.5 fF to the 13.3 fF that 10 fF mode charges at
+    # 20 pF over the gain adds about 1.5 fF to the 15.1 fF that 10 fF mode charges at
     # cap-high, and so about 20 us to its 2 V ramp
     sizes = read_sizes(edited_sizes(detector(20000)))
     gain = 10 ** (min(sizes.gain_db.values()) / 20)
     high = feedback_ff(pixel, kit_root(), "high")
     benches = timing(pixel, kit_root(), sizes)
-    charged = {mode: 1.1 * high[mode] * (1 + 1 / gain) + 20000 / gain for mode in high}
+    charged = {mode: 1.25 * high[mode] * (1 + 1 / gain) + 20000 / gain for mode in high}
 
     ramp = benches["ramp"]
     assert ramp["stop_us"] == round(10 + 2.0 * charged["low"] / ramp["current_low_na"])
@@ -112,7 +112,7 @@ def test_lowest_gain_sets_the_stop_time(repo, pixel, edited_sizes):
     sizes = read_sizes(edited_sizes(lower))
     high = feedback_ff(pixel, kit_root(), "high")
     current = timing(pixel, kit_root(), sizes)["ramp"]["current_low_na"]
-    charged = 1.1 * high["low"] * (1 + 1e-3) + 20000 * 1e-3
+    charged = 1.25 * high["low"] * (1 + 1e-3) + 20000 * 1e-3
     assert timing(pixel, kit_root(), sizes)["ramp"]["stop_us"] == round(10 + 2 * charged / current)
 
 
