@@ -101,23 +101,26 @@ def test_feedback_capacitance_by_hand(pixel: Path):
 
 
 def test_ramp_timing_by_hand(ramp: dict):
-    # 1.5 V in 100 us on 109.96 fF and 9.99 fF; the 10 fF mode at cap-high, with 10 % more
+    # 1.5 V in 100 us on 109.96 fF and 9.99 fF; the 10 fF mode at cap-high, with 25 % more
     # capacitance, is the slower to travel 2 V
     assert ramp["current_high_na"] == pytest.approx(1.5 * 109.96025 / 100, rel=1e-6)
     assert ramp["current_low_na"] == pytest.approx(1.5 * 9.99045 / 100, rel=1e-6)
-    travel = 2.0 * 2.23 * 2.33 ** 2 * 1.1 / (1.5 * 9.99045 / 100)
-    assert travel == pytest.approx(177.7, abs=0.1)
+    travel = 2.0 * 2.23 * 2.33 ** 2 * 1.25 / (1.5 * 9.99045 / 100)
+    assert travel == pytest.approx(202.0, abs=0.1)
     assert ramp["stop_us"] == round(5 + 5 + travel)
 
 
 def test_reset_timing_by_hand(timing: dict, sizes: Sizes, repo: Path, tmp_path: Path):
     # 10 times the 10 fF ramp current for 1 ms from the release at 5 us; case A's ramp starts
-    # 20 us after the release and needs at most 1.5 V on the cap-high 12.1 fF with 10 % more,
-    # 128.1 us; the reset after the overexposure is held 200 us and 50 us more
+    # 20 us after the release and needs at most 1.5 V on the cap-high 12.1 fF with 25 % more,
+    # 151.5 us, and 0.1 us more through the finite gain; the reset after the overexposure is
+    # held 200 us and 50 us more
     reset = timing["reset"]
     assert reset["current_na"] == timing["ramp"]["current_low_na"]
     assert reset["bright_na"] == pytest.approx(10 * 1.5 * 9.99045 / 100, rel=1e-6)
-    assert reset["find_us"] == round(25 + 1.5 * 2.23 * 2.33 ** 2 * 1.1 / (1.5 * 9.99045 / 100))
+    gain = 10 ** (min(sizes.gain_db.values()) / 20)
+    charged = 2.23 * 2.33 ** 2 * 1.25 * (1 + 1 / gain) + sizes.detector_ff / gain
+    assert reset["find_us"] == round(25 + 1.5 * charged / (1.5 * 9.99045 / 100))
     assert (reset["bright_end_us"], reset["again_us"], reset["stop_us"]) == (1005, 1025, 1255)
 
     render(sizes, repo / "templates", tmp_path, "", timing)
@@ -129,11 +132,11 @@ def test_reset_timing_by_hand(timing: dict, sizes: Sizes, repo: Path, tmp_path: 
 
 def test_readout_timing_by_hand(timing: dict, sizes: Sizes, repo: Path, tmp_path: Path):
     # B ramps with the 110 fF current from 25 us and needs at most 1.5 V on the cap-high
-    # 126.6 fF with 10 % more, 126.7 us; sampling, the lift and both reads follow in that order
+    # 126.6 fF with 25 % more, 143.9 us; sampling, the lift and both reads follow in that order
     readout = timing["readout"]
     assert readout["current_na"] == timing["ramp"]["current_high_na"]
     cap_high = 2.23 * (2.33 ** 2 + 7.165 ** 2)
-    assert readout["find_us"] == round(25 + 1.5 * cap_high * 1.1 / (1.5 * 109.96025 / 100))
+    assert readout["find_us"] == round(25 + 1.5 * cap_high * 1.25 / (1.5 * 109.96025 / 100))
     assert readout["sample_us"] < readout["open_us"] <= readout["free_us"] < readout["read_b_us"] \
         < readout["read_a_us"] < readout["end_us"] < readout["stop_us"]
     assert readout["read_a_us"] - readout["read_b_us"] == readout["end_us"] - readout["read_a_us"]

@@ -72,9 +72,9 @@ def test_100_ff_decks_are_those_of_the_literal_templates(repo, pixel, with_detec
 def test_100_ff_timing_is_that_of_the_drawn_capacitors(repo, pixel):
     # the finite-gain term moves no stop time of the 100 fF build past its rounding
     benches = timing(pixel, kit_root(), read_sizes(repo / "build/sizes/pixel.json"))
-    assert benches["ramp"]["stop_us"] == 188
-    assert (benches["reset"]["find_us"], benches["reset"]["stop_us"]) == (158, 1255)
-    assert benches["readout"]["find_us"] == 152
+    assert benches["ramp"]["stop_us"] == 212
+    assert (benches["reset"]["find_us"], benches["reset"]["stop_us"]) == (177, 1255)
+    assert benches["readout"]["find_us"] == 169
 
 
 # the stop times through the finite gain
