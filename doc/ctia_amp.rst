@@ -196,10 +196,9 @@ check alone. The figures below are from the same run.
      - Outcome
    * - ``doubled_mirror_ratio``: ``mirror_ratio`` 2 in the intent, ``reference_na`` unchanged
      - ``make sizes schematic benches layout``
-     - Not caught. Judged on the pixel's ``amp_current`` row, which fails without the fault too
-       until the pixel layout exists. The pixel schematic draws 19.12, 19.35 and 18.74 nA at tt,
-       ss_hot and ff_cold with the fault (a run outside CI on a patched copy), under 20 nA.
-       Listed in ``signoff/pending``.
+     - Not caught. Judged on the pixel's ``amp_current`` row, on the extracted pixel built
+       around the fault's wider core, which draws 19.12, 19.35 and 18.73 nA at tt, ss_hot and
+       ff_cold with the fault, under 20 nA. Listed in ``signoff/pending``.
    * - ``short_cascode``: M2 and M3 at 0.5 um in the sizes output, nothing else changed
      - ``make schematic benches layout``
      - Caught by ``core_gain``: 54.36, 53.82 and 55.59 dB at tt, ss_hot and ff_cold.

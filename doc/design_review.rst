@@ -143,7 +143,9 @@ Findings of the first review
      - blocks sign-off
      - The build writes ``build/lef/pixel.lef``, and ``make refresh``, which neither ``make``,
        ``make test`` nor CI runs, refreshes the committed copy.
-     - Not built yet. Comes with the pixel views.
+     - Not built yet. The pixel's layout exists (``build/gds/pixel.gds``, written by ``make
+       layout`` under ``build/`` alone), and its LEF comes with the pixel views, where
+       ``views:pixel:lef`` stands in ``signoff/pending``.
    * - R12
      - The eta patch breaks the weak-inversion check in the fit, which runs first, so the
        prediction check never runs. A fit through the same law would cancel the patch.
@@ -196,8 +198,8 @@ Findings of the first review
      - The check (``akin_sizer.layout.ring``) needs the tap under psdm alone to close around
        every device, and li1 and met1 over that tap to close as well.
      - ``tests/test_ring.py`` (intact ring, removed segment, tap-only gap bridged by li1, a gap of
-       one 5 nm grid step), ``make check`` on the clean ``ctia_amp`` layout, and the sign-off
-       fault ``guard_ring_gap``.
+       one 5 nm grid step), ``make check`` on the clean ``ctia_amp`` layout and on the clean
+       pixel (see R30), and the sign-off fault ``guard_ring_gap``.
 
 Cases of the second review
 --------------------------
@@ -409,7 +411,7 @@ Findings of the review of the reset, readout and noise work orders
 Findings of the review of the repair, pixel layout, views and tile work orders
 ------------------------------------------------------------------------------
 
-R28 to R31 concern the pixel layout, its views and the tile, and are entered with those parts.
+R28 and R31 concern the pixel's views and are entered with them.
 
 .. list-table::
    :header-rows: 1
@@ -431,10 +433,44 @@ R28 to R31 concern the pixel layout, its views and the tile, and are entered wit
        and ``pixel:spec:col_span_cold_v`` until the layout exists.
      - Both rows are in ``signoff/pixel.toml``, beside ``col_low_v`` and ``col_span_v``, which
        still run at 3.3 V and the corners' own temperatures. In the sign-off run of ``make test``
-       their schematic items are met at -40 C and 3.0 V at every corner: ``col_low_cold_v``
-       0.442, 0.427 and 0.457 V and ``col_span_cold_v`` 1.363, 1.342 and 1.388 V at tt, ss_hot
-       and ff_cold. Before the follower became 1/0.5 and the lift 0.8 V, B's ``hold`` rose
+       both are met on the extracted pixel at -40 C and 3.0 V at every corner:
+       ``col_low_cold_v`` 0.349, 0.349 and 0.351 V and ``col_span_cold_v`` 1.341, 1.325 and
+       1.358 V at tt, ss_hot and ff_cold (0.442, 0.427 and 0.457 V and 1.363, 1.342 and
+       1.388 V on the schematic), and the pixel's rows have left the pending list. Before the follower became 1/0.5 and the lift 0.8 V, B's ``hold`` rose
        0.35 V to 0.37 V over the supply there and the readings were refused (see "CTIA pixel",
        section "Readout through the follower"). The stretch rows ``hold_over_supply`` and
        ``hold_over_supply_cold`` print the highest ``hold`` less the supply during the reads
-       (+28, +66 and -5 mV at -40 C and 3.0 V), and goals record them.
+       (-103, -44 and -160 mV at -40 C and 3.0 V after extraction, +28, +66 and -5 mV on the
+       schematic), and goals record them.
+   * - R29
+     - The faults ``doubled_mirror_ratio`` and ``short_cascode`` rebuild the core at another size,
+       so a pixel drawn from a fixed table around a fixed core loses its pins and is judged
+       mis-wired, or its build fails and the fault counts as not caught.
+     - breaks a requirement
+     - The pixel takes the core's outline and pins from the core's own GDS and places the rest
+       around it. Both faults must still give a pixel clean in LVS and stay judged on their rows.
+     - ``akin_sizer.layout.pixel`` reads the core's outline and labelled pins from
+       ``build/gds/ctia_amp.gds`` (see "CTIA pixel", section "Layout"). In copies of the project
+       with each fault built, ``signoff run signoff/pixel.toml --only drc,lvs`` passed both
+       cells: the doubled mirror's core is 46.71 um x 10.87 um and its pixel 47.38 um x
+       26.37 um, and the short cascodes' core is 15.12 um x 10.40 um in the 30.80 um x 25.90 um
+       pixel. The first of these runs failed the doubled mirror's pixel build on a met3 clash of
+       the ``in`` and ``vbnc`` jogs, and the ``vbnc`` jog was moved 0.8 um higher. In the
+       sign-off run of ``make test`` both faults build, ``short_cascode`` is caught by
+       ``core_gain`` and ``doubled_mirror_ratio`` is judged on ``amp_current`` of the extracted
+       pixel, where it stays listed as not caught (19.12, 19.35 and 18.73 nA at tt, ss_hot and
+       ff_cold, under 20 nA).
+   * - R30
+     - The ring check run on the clean pixel GDS fails, because it takes every gate of the
+       hierarchy as a device to enclose and the switches and follower lie outside the core's
+       ring. Run on the core alone it misses pixel-level shapes that bridge or cut the ring.
+     - blocks sign-off
+     - On the pixel the devices to enclose come from the ``ctia_amp`` subcell and the tap, li1
+       and met1 shapes from the flattened pixel.
+     - ``python -m akin_sizer.layout.ring build/gds/pixel.gds --devices-from ctia_amp``, run by
+       ``make check``, closes around the core's 9 gates on the clean pixel. ``tests/test_ring.py``
+       holds a subcell ring with a gate outside it at pixel level (passes with
+       ``--devices-from``, fails without), a ring cut in the subcell, a subcell gate outside its
+       own ring, pixel-level tap, li1 and met1 shapes that bridge a gap, rotated and mirrored
+       placements, and a missing or unplaced subcell, which fails. The sign-off's fault
+       ``guard_ring_gap`` is caught.

@@ -12,7 +12,8 @@ The schematic ``xschem/pixel.sch`` and its symbol ``xschem/pixel.sym`` are drawn
 generated amplifier (see "Amplifier core ctia_amp"). The amplifier is sized by the sizer, and the
 switches, capacitors and follower below are sized in the schematic. ``make schematic`` netlists the
 pixel beside the generated amplifier into ``build/netlist/pixel.spice``, which holds both
-subcircuits. The layout is not drawn yet, so the sign-off holds the pixel's rows on the schematic.
+subcircuits. The layout (see "Layout") is extracted with resistance and capacitance, and the
+sign-off judges every row of the pixel on the extracted netlist.
 
 Devices
 -------
@@ -118,6 +119,127 @@ The ports are in this order in the subcircuit and the symbol.
      - analog out
      - column line, driven through the follower while ``rselb`` is low
 
+Layout
+------
+
+``make layout`` writes the pixel into ``build/gds/pixel.gds``. ``layout/devices.tcl`` draws the
+switches, the follower and the three MIM capacitors with Magic's generators at the sizes that
+``build/netlist/pixel.spice`` gives them, so the schematic stays the one source of the pixel's
+sizes. Each transistor is a single finger with one gate contact, on top, and no guard ring. The
+capacitors are ``sky130_fd_pr__cap_mim_m3_1``, with the bottom plate on met3 and the top plate on
+met4 through via3. The generator draws CF1 at 2.09 um for the schematic's 2.085 um, which LVS
+accepts. ``akin_sizer.layout.pixel`` places every device, and the generated ``ctia_amp`` with its
+guard ring as a subcell, and wires them from the floorplan ``layout/pixel.toml``. The tables below
+hold that floorplan, and ``tests/test_floorplan_doc.py`` keeps them equal to the file.
+
+The core lies at the cell's lower left corner. Its outline and its labelled pins are read from its
+own GDS, so a core rebuilt at another size still gives a wired pixel. ``out`` leaves the core's
+right side on met2 and climbs 0.425 um past it, and the cell ends 0.25 um further on or at 30.8 um,
+whichever is wider. Above the core lie, from bottom to top, four met2 straps that join the
+switches, the row of switches and the follower, the seven row lines, and the capacitors. The six
+column lines run on met4 from the bottom edge to the top edge, to the right of the capacitors, and
+``vss`` along the left edge. Every y in the tables is measured from the core's top edge, and every x
+from the cell's left edge. A device's x and y give the lower left corner of its diffusion or bottom
+plate after it is turned.
+
+======  ======  ======  ====
+Device  x (um)  y (um)  Turn
+======  ======  ======  ====
+MR      2.3     2.3     r0
+MG      4.1     2.3     r0
+MGN     5.9     2.3     r0
+MSN     7.7     2.3     r0
+MGP     9.9     2.3     r0
+MSP     11.7    2.3     r0
+MRS     21.5    2.3     r0
+MF      25.965  2.3     r180
+CF1     0.7     7.7     r0
+CF2     4.65    7.7     r0
+CH      14.57   7.7     r0
+======  ======  ======  ====
+
+=====  =====  ==========  ==========
+Line   Layer  Track (um)  Width (um)
+=====  =====  ==========  ==========
+vss    met4   0.41        0.6
+vdd    met4   20.5        0.6
+vbp    met4   22.1        0.6
+vbpc   met4   23.7        0.6
+vbnc   met4   25.3        0.6
+col    met4   26.9        0.6
+rst    met2   4.5         0.3
+gsel   met2   5.0         0.3
+gselb  met2   5.5         0.3
+sh     met2   6.0         0.3
+shb    met2   6.5         0.3
+rselb  met2   7.0         0.3
+vhb    met2   7.9         0.3
+=====  =====  ==========  ==========
+
+A source or drain strip runs down on met1 to the strap of its net, and a gate runs up on met1 to
+its row line. MF is turned, so its gate contact faces down to the ``hold`` strap, and its source
+lies under the ``col`` line, up to which it is stacked. ``follower_drain`` and ``vdd`` join their
+neighbouring strips with met1 bars. The n-tap of the pfets' nwell is a vertical strip 0.42 um wide
+and 1 um high under the ``vdd`` line at y 2.3 um, stacked up to the line. One nwell encloses MGP,
+MSP, MRS and the tap by 0.4 um, one hvntm box covers the four nfets from MR to MSN, and the hvi
+marker covers the whole cell.
+
+=====  ==============  =====  ======
+Join   Net             Layer  y (um)
+=====  ==============  =====  ======
+strap  in              met2   0.45
+strap  out             met2   0.95
+strap  gain_node       met2   1.45
+strap  hold            met2   1.95
+bar    follower_drain  met1   2.8
+bar    vdd             met1   2.8
+=====  ==============  =====  ======
+
+Each capacitor plate reaches its net through a leg. A top plate leaves its capacitor on met4 and
+a via stack takes it down to its strap. A bottom plate extends on met3 to a via2 on its strap or,
+for CH, on the ``vhb`` line under the plate. CF1 and CF2 abut and share one bottom plate. The ``in``
+leg runs on down over the core, where the 6 um x 6 um met5 bump landing sits on it through a via4,
+with its lower left corner at x 1 um and 2 um over the core's bottom edge.
+
+==========  =========  =====  ======  ==========
+Plate       Net        Layer  x (um)  Width (um)
+==========  =========  =====  ======  ==========
+CF1 top     in         met4   1.945   0.8
+CF2 top     gain_node  met4   8.3     0.8
+CH top      hold       met4   16.3    0.8
+CF2 bottom  out        met3   12.5    0.4
+CH bottom   vhb        met3   18.4    0.4
+==========  =========  =====  ======  ==========
+
+The core's ``in``, ``vbnc``, ``vbp`` and ``vbpc`` pins take a via2 on their met2 wire inside the
+core and a met3 jog at that height across to the ``in`` leg or to their line. ``vdd`` lands on the
+core's n-tap and ``vss`` on the left side of its ring, each through a stack from met1 under its
+line. The ``vbnc`` jog lies 0.8 um over the ``in`` jog, because the doubled mirror's wider core
+puts the ``in`` pin to the right of the ``vbnc`` line and both jogs then run left over the same
+stretch.
+
+========  ========================
+Core pin  Via2 (um)
+========  ========================
+in        0.9 over the bottom edge
+vbnc      1.7 over the bottom edge
+vbp       0.9 under the top edge
+vbpc      2.4 under the top edge
+vss       5.2 over the bottom edge
+vdd       on the n-tap
+========  ========================
+
+Every port is labelled on the metal of its line in the top cell, ``in`` on the bump, and the
+internal nets ``out``, ``hold`` and ``gain_node`` on their straps, so that the benches can probe
+them after extraction.
+
+Two rules of the MIMs shape the floorplan. Because capm.10 allows no edge of nwell, diff, tap,
+poly, li1 or met1 inside capm, the capacitors sit above the row lines and only met2 (the ``vhb``
+line) runs under one of them. Magic's capm.11 keeps unrelated met3 1.34 um from capm. The via
+stacks' met3 pads lie at least 5 um under the capacitors, and the met3 jogs of the pixel above lie
+1.38 um or more from this pixel's capm, whose top is 0.68 um under the cell's top edge. Met4 that
+crossed a capacitor would merge with its top plate, so no line crosses one.
+
 Testbenches
 -----------
 
@@ -144,8 +266,10 @@ loop there. ``servo_shift_db`` is the change of that reading with the servo corn
 ``ramp`` runs one pixel in each mode in the same transient. Both are held in reset for 5 us and
 then released. The detector currents give 1.5 V in 100 us on the drawn capacitance at the typical
 corner (1.649 nA in 110 fF mode and 0.150 nA in 10 fF mode). The stop time lets the slower mode
-travel 2 V at the cap-high corner with 10 % more capacitance than drawn, which gives 188 us, so at
-the other corners the ramps run on into saturation. The detector enters the stop time only through
+travel 2 V at the cap-high corner with 25 % more capacitance than drawn, which gives 212 us, so at
+the other corners the ramps run on into saturation. The allowance covers the extracted pixel, whose
+10 fF mode charges 11 % to 17 % more than the kit's formula over the corners (see "Capacitance
+after extraction"). The detector enters the stop time only through
 the amplifier's finite gain, as (CF + Cdet) / A with the sizer's lowest predicted gain, which adds
 0.11 us at 100 fF. The first passes of ``reset`` and ``readout`` are timed in the same way.
 ``benches.ramp_timing`` computes the currents and the stop time from the capacitors of the pixel
@@ -282,142 +406,172 @@ missing, and prints ``noise_v`` (output rms), ``feedback_ff`` (1 / (2 pi f |Z|) 
 ``noise_e``. The sign-off runs only benches that a row uses, so ``noise_e`` stands in a stretch
 row without a bound, which gates nothing, and a ``[[goal]]`` records it.
 
-Results on the schematic
+Results after extraction
 ------------------------
 
 The figures below come from the sign-off run of ``make test`` (``signoff run
-signoff/pixel.toml``), on the schematic netlist, as printed in its ``spec/values.csv``. The
-detector-bias sigma is taken over 30 fixed-seed mismatch samples at tt, in which every kit device
-of the deck draws its own mismatch.
+signoff/pixel.toml``) on the RC-extracted pixel, as printed in its ``spec/values.csv``. The
+schematic column comes from ``signoff sim signoff/pixel.toml BENCH --schematic --corner
+tt,ss_hot,ff_cold`` of the same benches at the same commit. The sign-off simulates the same
+extracted wiring at every corner, and the corner's cap setting moves only the MIMs.
+
+.. list-table::
+   :header-rows: 1
+   * - ``area`` (um2)
+     - at most 900
+     - 797.72
+     -
+     -
+     - 102.28
+     - none
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Recorded or stretch row
      - Limit
      - tt
      - ss_hot
      - ff_cold
-     - Least margin
-   * - ``amp_current`` (nA)
-     - at most 20
-     - 9.55
-     - 9.67
-     - 9.36
-     - 10.33 at ss_hot
-   * - ``gain`` (dB)
-     - at least 60
-     - 82.63
-     - 82.42
-     - 82.83
-     - 22.42 at ss_hot
-   * - ``swing`` (V)
-     - at least 1.5
-     - 2.65
-     - 2.32
-     - 2.58
-     - 0.82 at ss_hot
-   * - ``inl`` (%)
-     - at most 1
-     - 0.011
-     - 0.060
-     - 0.002
-     - 0.940 at ss_hot
-   * - ``detector_move`` (mV)
-     - at most 10
-     - 0.12
-     - 0.52
-     - 0.12
-     - 9.48 at ss_hot
-   * - ``reset_settle`` (us)
-     - at most 20
-     - 6.96
-     - 5.65
-     - 8.63
-     - 11.37 at ff_cold
-   * - ``col_low_v`` (V), own row
-     - at least 0.2
-     - 0.376
-     - 0.300
-     - 0.465
-     - 0.100 at ss_hot
-   * - ``col_span_v`` (V), own row
-     - at least 1.05
-     - 1.355
-     - 1.321
-     - 1.393
-     - 0.271 at ss_hot
-   * - ``col_low_cold_v`` (V), own row, -40 C and 3.0 V
-     - at least 0.2
-     - 0.442
-     - 0.427
-     - 0.457
-     - 0.227 at ss_hot, -40 C
-   * - ``col_span_cold_v`` (V), own row, -40 C and 3.0 V
-     - at least 1.05
-     - 1.363
-     - 1.342
-     - 1.388
-     - 0.292 at ss_hot, -40 C
-   * - ``hold_over_supply`` (mV), recorded
+     - Schematic (tt, ss_hot, ff_cold)
+   * - ``hold_over_supply`` (mV)
      - none
-     - -437
-     - -548
-     - -299
-     -
-   * - ``hold_over_supply_cold`` (mV), recorded, -40 C and 3.0 V
+     - -562
+     - -660
+     - -453
+     - -437, -548, -299
+   * - ``hold_over_supply_cold`` (mV), -40 C and 3.0 V
      - none
-     - +28
-     - +66
-     - -5
-     -
-   * - ``noise_e`` (e-), recorded
+     - -103
+     - -44
+     - -160
+     - +28, +66, -5
+   * - ``noise_e`` (e-)
      - none
-     - 152.5
-     - 154.0
-     - 130.4
-     -
-   * - ``amp_current_stretch`` (nA), stretch
+     - 111.4
+     - 132.1
+     - 92.3
+     - 152.5, 154.0, 130.4
+   * - ``amp_current_stretch`` (nA)
      - at most 8.5
      - 9.55
      - 9.67
-     - 9.36
-     - missed at every corner
-   * - ``capacity_low`` (ke-), stretch
+     - 9.35
+     - 9.55, 9.67, 9.36
+   * - ``capacity_low`` (ke-)
      - 99 to 121
-     - 143.1
-     - 166.7
-     - 111.1
-     - missed at tt and ss_hot
-   * - ``capacity_high`` (ke-), stretch
+     - 0.60
+     - 0.69
+     - 0.54
+     - 143.1, 180.5, 111.1
+   * - ``capacity_high`` (ke-)
      - 1107 to 1353
-     - 1817
-     - 1833
-     - 1526
-     - missed at every corner
-   * - ``detector_bias_sigma`` (mV), stretch
+     - 1979
+     - 2076
+     - 1647
+     - 1855, 2069, 1526
+   * - ``detector_bias_sigma`` (mV)
      - at most 5
-     - 6.87
+     - 5.69
      -
      -
-     - missed by 1.87
+     - 6.87 at tt
+   * - ``pitch_width`` and ``pitch_height`` (um)
+     - at most 18
+     - 30.80 and 25.90
+     -
+     -
+     - none
 
-The swing ends where the ramp ends at tt (``out`` at 3.17 V) and at ss_hot (2.74 V, still
-linear), and where ``out`` saturates near 3.25 V at ff_cold. The pixel's linear swing is therefore
-at least 2.3 V, larger than the reference design's, so both capacity rows, which hold the reference
-design's 0.11 Me- and 1.23 Me- within 10 %, are missed from above. At the cap corners the MIM
-capacitance itself moves by 15 % to 21 %, beyond the rows' 10 %. The stretch rows gate nothing and
-stay printed as missed.
+Every binding row and every own row is met after extraction at every corner, and the pixel's rows
+have left the pending list. The stretch rows gate nothing and stay printed as missed.
 
-The open-loop gain on the schematic lies within 0.4 dB of the sizer's prediction at every corner,
-and the current 3 % to 6 % below the design value of 10 nA (10 diode units), as M4 loses current
-to its low drain voltage. The current is set by the reset after an overexposure (see the sizer's
-reference, section "Reset settling"), so the 8.5 nA stretch row is missed.
+Extraction puts 18.7 fF of wiring on ``out`` (6.1 fF of it to ``gain_node`` and 1.1 fF to
+``in``) where the schematic had none, and gives the junctions of every device their drawn areas.
+The loop slows down. The output noise falls from 2.43 mV to 1.56 mV rms at tt, which puts the
+loop's noise bandwidth at 0.41 of the schematic's, and the reset settles later (``reset_settle``
+up by 2.1 us to 6.7 us). The 10 fF ramp is
+still bending 5 us after the release, where its window starts (t0): ``in`` moves by about 2 mV
+over the next 10 us, so the 1 % chord from t0 holds for a few millivolts of ``out`` alone and
+``capacity_low`` reads under 1 ke-. The capacitance of either mode, fitted over the whole 1.5 V
+window, is not affected (see "Capacitance after extraction").
+
+``hold`` carries 5.3 fF of wiring, 1.2 fF of it to ``vhb``, and the rest shares the 0.8 V lift
+with CH, so each ``hold`` rises by less. The dark column falls by 76 mV to 106 mV, and
+``col_low_v`` keeps 24 mV at ss_hot, the least margin of any row. A bright ``hold`` now stays at
+least 44 mV under the 3.0 V supply at -40 C. The reset case B's fitted line moves by 0.0016,
+0.236 and 0.0019 mV over its last 20 us at tt, ss_hot and ff_cold (0.042, 0.026 and 0.052 mV on
+the schematic), inside the budget of 2 mV, now that MR's and MG's junctions on ``in`` carry their
+drawn areas.
+
+The pixel's linear swing in 110 fF mode is at least 2.48 V, larger than the reference design's, so
+``capacity_high``, which holds the reference design's 1.23 Me- within 10 %, is missed from above.
+At the cap corners the MIM capacitance itself moves by 15 % to 21 %, beyond the row's 10 %.
+
+The open-loop gain lies within 0.4 dB of the sizer's prediction at every corner, and the current
+3 % to 7 % below the design value of 10 nA (10 diode units), as M4 loses current to its low drain
+voltage. The current is set by the reset after an overexposure (see the sizer's reference,
+section "Reset settling"), so the 8.5 nA stretch row is missed.
+
+Capacitance after extraction
+----------------------------
+
+The ramp bench's capacitances on the extracted pixel are held at tt against the kit's formula
+ca (W + dw) (L + dw) at each MIM's drawn size, plus the wiring capacitance that Magic reports
+between the feedback nets (``tests/test_capacitance.py``, within 3 %). In 10 fF mode
+``gain_node`` sits on ``out``, so the feedback is CF1 with the coupling of ``in`` to ``out`` and
+to ``gain_node``. In 110 fF mode ``gain_node`` sits on ``in``, so it is CF1 and CF2 with the
+coupling of ``in`` and ``gain_node`` to ``out``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Kit's formula (fF)
+     - Coupling (fF)
+     - Hand figure (fF)
+     - Ramp bench, tt (fF)
+     - Error
+   * - 10 fF
+     - 10.035 (CF1, 2.09 um)
+     - 1.106 + 0.212
+     - 11.353
+     - 11.346
+     - -0.06 %
+   * - 110 fF
+     - 10.035 + 99.970 (CF2, 6.92 um)
+     - 1.106 + 6.111
+     - 117.222
+     - 117.27
+     - +0.04 %
+
+The plates' own coupling thus adds 13 % to 10 fF mode and 7 % to 110 fF mode. The wiring on each
+net of the extracted pixel, to every other net, is as follows (``akin_sizer.parasitics``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Largest parts (fF)
+   * - ``in``
+     - 10.55
+     - ``vss`` 7.30, ``out`` 1.11, M1's source 0.66
+   * - ``out``
+     - 18.70
+     - ``gain_node`` 6.11, ``vss`` 5.55, ``hold`` 1.31, ``vhb`` 1.11, ``in`` 1.11
+   * - ``hold``
+     - 5.26
+     - ``out`` 1.31, ``vhb`` 1.15, ``vss`` 0.90, ``vdd`` 0.52, ``gain_node`` 0.47, ``rst`` 0.40
+   * - ``gain_node``
+     - 8.35
+     - ``out`` 6.11, ``vss`` 1.02, ``hold`` 0.47
 
 Reset settling
 --------------
 
-The ``reset`` bench of the same sign-off run read, in us:
+On the schematic (``signoff sim signoff/pixel.toml reset --schematic``), the ``reset`` bench
+read, in us:
 
 .. list-table::
    :header-rows: 1
@@ -464,7 +618,13 @@ loop's DC path through 1 Tohm) over beta gm1 (165 nS) gives a time constant of 0
 release kicks ``out`` 0.1887 V below its settled line, and 0.928 us times ln(0.1887 V / 2 mV)
 gives 4.22 us, where the bench reads 4.49 us. ``tests/test_settling.py`` holds this within 20 %.
 
-The pixel as sized for 100 fF keeps the ``reset_settle`` row up to a detector capacitance of 190 fF.
+After extraction the sign-off run of ``make test`` reads cases A, B, C and C release as 2.83,
+10.63, 3.21 and 11.68 us at tt, 3.57, 11.30, 4.21 and 12.31 us at ss_hot, and 2.59, 9.86, 5.17
+and 10.72 us at ff_cold. The slower loop (see "Results after extraction") now lets the releases,
+B and C release, set ``settle_us`` at every corner.
+
+On the schematic, the pixel as sized for 100 fF keeps the ``reset_settle`` row up to a detector
+capacitance of 190 fF. These runs were not repeated on the extracted pixel.
 Between 190 fF and 195 fF case C at ff_cold passes 20 us, and the row is lost there. A larger
 detector lowers the level at which MR joins ``in`` and ``out`` after the overexposure and adds to
 the capacitance that M4's current must lift (see the sizer's reference, section "Rules"). Near the
@@ -565,7 +725,8 @@ place of 5 us, because with 5 us B's ``out`` was still 67 mV under its level at 
 opened.
 
 The table sets the earlier design (2/1 follower, 1 V lift, 5 us sample) beside the current one
-(the sign-off run of ``make test``). The earlier figures come from the readout deck of commit
+(``signoff sim signoff/pixel.toml readout --schematic`` at the same commit, on the schematic, as
+the earlier figures are; "Results after extraction" gives the extracted ones). The earlier figures come from the readout deck of commit
 b147dda, run at each point with the kit's models and settings, and its hold heights were read from
 those runs' waveforms, because its measure script did not print them. Earlier, at -40 C and 3.0 V,
 ``col_low_v`` and ``col_span_v`` had no value because the drooping reading was refused.
@@ -602,12 +763,15 @@ those runs' waveforms, because its measure script did not print them. Earlier, a
      - none, now 1.388
      - +345, now -5
 
-At ss and -40 C a bright ``hold`` still reaches 66 mV over the 3.0 V supply, where the diffusion
+On the schematic, at ss and -40 C, a bright ``hold`` still reaches 66 mV over the 3.0 V supply
+(44 mV under it after extraction), where the diffusion
 conducts too little to be seen: ``col`` moves 0.004 mV in the last microsecond of B's read. The
 least ``col_low_v`` of the crossing runs is found at 85 C and 3.0 V, where ``signoff sim
 signoff/pixel.toml readout --schematic --corner tt,ss_hot,ff_cold --at temp=85 --at vdd=3.0``
 reads 0.307, 0.293 and 0.322 V (the earlier design read 0.289 V at ff), with ``hold`` at least
-0.25 V under the supply.
+0.25 V under the supply. The same command without ``--schematic`` reads 0.218, 0.216 and 0.220 V
+on the extracted pixel, 16 mV over the limit at ss, with ``hold`` at least 0.36 V under the
+supply. This point is not a row of the sign-off.
 
 The column span by hand, at tt: ``col`` moves by the ``hold`` movement times the follower's gain
 gm / (gm + gmb + gds). Read from the operating point at the two readings, the gain is 0.807 at the
@@ -618,8 +782,10 @@ within 5 %.
 Noise
 -----
 
-The ``noise`` bench reads 2.43, 2.00 and 2.55 mV rms on ``out`` at tt, ss_hot and ff_cold, on a
-feedback capacitance of 10.05, 12.35 and 8.18 fF, which gives 152.5, 154.0 and 130.4 e-.
+On the schematic the ``noise`` bench reads 2.43, 2.00 and 2.55 mV rms on ``out`` at tt, ss_hot
+and ff_cold, on a feedback capacitance of 10.05, 12.35 and 8.18 fF, which gives 152.5, 154.0 and
+130.4 e-. After extraction it reads 1.56, 1.56 and 1.55 mV rms on 11.43, 13.54 and 9.54 fF, which
+gives 111.4, 132.1 and 92.3 e-. The hand figure below is held against the schematic.
 
 The hand figure at tt counts the shot noise 2 q ID of M1 and of M4 (ID = 9.557 nA), referred to
 ``in`` through gm1 (165.4 nS). The loop closes through CF1 with beta = 0.0844 and drives out's load
@@ -646,3 +812,9 @@ follower's source stays on ``col`` when its row is not selected, so its gate cha
 2/1 follower, sampling 2.15 V with ``col`` at 0 V instead of 1.8 V moves the later reading by about
 0.28 V (``studies/sample_col.sp``, tt). The ``readout`` bench therefore runs a second pixel on the
 same column, and keeps ``col`` at ground and every ``rselb`` high until ``sh`` has opened.
+
+The extracted ``hold`` carries 0.40 fF to ``rst``. By hand, with about 27 fF on ``hold`` (CH's
+20 fF, 5.3 fF of wiring and the follower's gate), a 3.3 V edge of ``rst`` moves ``hold`` by
+about 50 mV until the opposite edge brings it back, so a row must not be read while its ``rst``
+is asserted. The ``readout`` bench keeps ``rst`` low from the release until the end of both
+reads, and does not exercise this case.

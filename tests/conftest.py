@@ -1,6 +1,7 @@
 import json
 import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -43,3 +44,16 @@ def edited_sizes(repo: Path, tmp_path: Path):
         path.write_text(json.dumps(data))
         return path
     return write
+
+
+@pytest.fixture(scope="session")
+def views(repo: Path, program, tmp_path_factory) -> Path:
+    """Every view of the clean design, built once into a folder of the test run's own."""
+    program("make")
+    program("xschem")
+    program("magic")
+    build = tmp_path_factory.mktemp("views")
+    run = subprocess.run(["make", "-C", str(repo), f"BUILD={build}", "views"],
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return build

@@ -1,5 +1,3 @@
-import subprocess
-
 import klayout.db as db
 import pytest
 
@@ -9,18 +7,6 @@ from akin_sizer.sizes import PORTS, read_sizes
 
 # label layer of each metal and the drawing layer it must sit on
 LABELLED = {(68, 5): (68, 20), (69, 5): (69, 20)}
-
-
-@pytest.fixture(scope="module")
-def views(repo, program, tmp_path_factory):
-    program("make")
-    program("xschem")
-    program("magic")
-    build = tmp_path_factory.mktemp("views")
-    run = subprocess.run(["make", "-C", str(repo), f"BUILD={build}", "views"],
-                         capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return build
 
 
 @pytest.fixture(scope="module")

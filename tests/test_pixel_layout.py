@@ -13,18 +13,6 @@ ROWS = ("rst", "gsel", "gselb", "sh", "shb", "vhb", "rselb")
 
 
 @pytest.fixture(scope="module")
-def views(repo, program, tmp_path_factory):
-    program("make")
-    program("xschem")
-    program("magic")
-    build = tmp_path_factory.mktemp("views")
-    run = subprocess.run(["make", "-C", str(repo), f"BUILD={build}", "views"],
-                         capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return build
-
-
-@pytest.fixture(scope="module")
 def layout(views):
     layout = db.Layout()
     layout.read(str(views / "gds" / "pixel.gds"))

@@ -3,7 +3,7 @@ import os
 import sys
 import tomllib
 from collections import defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -37,6 +37,7 @@ WIRE = 0.3
 GATE_LINE = 0.26
 TAP_WIDTH = 0.42
 NWELL_ENCLOSURE = 0.4
+NWELL_SPACE = 0.34
 HVNTM_ENCLOSURE = 0.185
 HVNTM_SPACE = 0.7
 SPACING = {"met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
@@ -285,15 +286,6 @@ def moved(item, shift: db.DCplxTrans):
                      item.capm.transformed(shift), item.top.transformed(shift))
 
 
-@dataclass
-class Core:
-    bbox: db.DBox
-    pins: dict[str, db.DBox]
-    met1: db.Region
-    met2: db.Region
-    dbu: float
-
-
 def core_pins(layout: db.Layout, cell: db.Cell) -> dict[str, db.DBox]:
     pins = {}
     for metal in ("met1", "met2"):
@@ -331,7 +323,7 @@ def build(netlist_path: Path, floorplan_path: Path, core_path: Path, device_dir:
     draw = Drawing(layout, top)
 
     # core, lower left corner of its outline at the origin
-    core_layout, core_top = read_cell(core_path, CORE, LayoutError)
+    _, core_top = read_cell(core_path, CORE, LayoutError)
     core_cell = layout.create_cell(CORE)
     core_cell.copy_tree(core_top)
     outline = core_cell.dbbox()
@@ -402,8 +394,8 @@ def build(netlist_path: Path, floorplan_path: Path, core_path: Path, device_dir:
     nfets = sorted((device for device in transistors.values() if not device.pfet),
                    key=lambda device: device.diff.left)
     for device in nfets:
-        if device.diff.enlarged(0.34, 0.34).overlaps(well):
-            raise LayoutError(f"{device.name} lies within 0.34 um of the switches' nwell")
+        if device.diff.enlarged(NWELL_SPACE, NWELL_SPACE).overlaps(well):
+            raise LayoutError(f"{device.name} lies within {NWELL_SPACE} um of the switches' nwell")
     groups: list[db.DBox] = []
     for device in nfets:
         implant = device.diff.enlarged(HVNTM_ENCLOSURE, HVNTM_ENCLOSURE)
@@ -470,7 +462,7 @@ def build(netlist_path: Path, floorplan_path: Path, core_path: Path, device_dir:
         if len(ends) < 2:
             raise LayoutError(f"bar {net} joins {len(ends)} strip; it needs two")
         for end in ends:
-            if not end.bottom <= level - WIRE / 2 and level + WIRE / 2 <= end.top:
+            if not (end.bottom <= level - WIRE / 2 and level + WIRE / 2 <= end.top):
                 raise LayoutError(f"bar {net} at y {level:.3f} misses a strip at {end}")
         draw.horizontal(net, "met1", level, min(end.center().x for end in ends),
                         max(end.center().x for end in ends), WIRE)

@@ -124,7 +124,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     name = cell.name
 
-    print(f"rules: {RULE} alone, hvntm (125/20) around every n+ diffusion (65/20 under 93/44 and "
+    print(f"rules: {RULE}, hvntm (125/20) around every n+ diffusion (65/20 under 93/44 and "
           f"75/20, outside 64/20) of {name}, flattened, by {ENCLOSURE_UM:.3f} um")
     for passed, text in results:
         print(f"rules {RULE} {'pass' if passed else 'FAIL'}  {text}")
