@@ -229,6 +229,14 @@ vss       5.2 over the bottom edge
 vdd       on the n-tap
 ========  ========================
 
+The cell is 30.80 um x 25.90 um (797.72 um2). The core sets the width: its pfet row holds M4 and
+M3, one and two fingers 8 um long, side by side, and with its ring it is 30.13 um wide, to which
+the ``out`` channel adds 0.67 um. The capacitors and the column lines would fit in 27.2 um. Over the
+core's 10.40 um, the straps reach 2.1 um, the switches and their gate contacts 4.35 um and the row
+lines 8.05 um, where they pass under CH's plate. CF2's capm runs from 7.9 um to 14.82 um, and
+0.68 um remain to the top edge.
+The 18 um pitch of the reference design is not pursued here.
+
 Every port is labelled on the metal of its line in the top cell, ``in`` on the bump, and the
 internal nets ``out``, ``hold`` and ``gain_node`` on their straps, so that the benches can probe
 them after extraction.
