@@ -136,9 +136,9 @@ The core lies at the cell's lower left corner. Its outline and its labelled pins
 own GDS, so a core rebuilt at another size still gives a wired pixel. ``out`` leaves the core's
 right side on met2 and climbs 0.425 um past it, and the cell ends 0.25 um further on or at 30.8 um,
 whichever is wider. Above the core lie, from bottom to top, four met2 straps that join the
-switches, the row of switches and the follower, the seven row lines, and the capacitors. The six
-column lines run on met4 from the bottom edge to the top edge, to the right of the capacitors, and
-``vss`` along the left edge. Every y in the tables is measured from the core's top edge, and every x
+switches, the row of switches and the follower, the seven row lines, and the capacitors. The column
+lines run on met4 from the bottom edge to the top edge, ``vss`` along the left edge and the other
+five to the right of the capacitors. Every y in the tables is measured from the core's top edge, and every x
 from the cell's left edge. A device's x and y give the lower left corner of its diffusion or bottom
 plate after it is turned.
 
