@@ -9,8 +9,9 @@ from pathlib import Path
 import klayout.db as db
 
 from ..netlist import NetlistError, read_subcircuit
+from .amplifier import LayoutError, load_device
 from .layers import DRAWING, KITS, LABEL, PIN
-from .reading import read_cell
+from .reading import read_cell, region
 from .shapes import VIA, VIA_PAD, Canvas, snap
 
 CELL = "pixel"
@@ -46,10 +47,6 @@ CUTS = {("met1", "met2"): ("via", VIA, VIA_PAD, VIA_PAD),
         ("met2", "met3"): ("via2", VIA2, VIA2_PAD, MET3_PAD),
         ("met3", "met4"): ("via3", VIA3, MET3_PAD, VIA3_PAD),
         ("met4", "met5"): ("via4", VIA4, VIA4_PAD_MET4, VIA4_PAD_MET5)}
-
-
-class LayoutError(Exception):
-    pass
 
 
 @dataclass
@@ -226,26 +223,9 @@ class Drawing(Canvas):
                                           f"{SPACING[name]} um near {where}")
 
 
-def flat_region(cell: db.Cell, layout: db.Layout, name: str) -> db.Region:
-    index = layout.find_layer(*DRAWING[name])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def boxes(cell: db.Cell, layout: db.Layout, name: str) -> list[db.DBox]:
     return [polygon.bbox().to_dtype(layout.dbu)
-            for polygon in flat_region(cell, layout, name).each()]
-
-
-def load_device(layout: db.Layout, path: Path, name: str) -> db.Cell:
-    if not path.is_file():
-        raise LayoutError(f"device layout {path} is missing; run layout/devices.tcl first")
-    _, top = read_cell(path, None, LayoutError)
-    cell = layout.create_cell(f"{CELL}_{name}")
-    cell.copy_tree(top)
-    cell.flatten(-1, True)
-    return cell
+            for polygon in region(cell, layout, name).merged().each()]
 
 
 def transistor(layout: db.Layout, cell: db.Cell, name: str, nets: dict[str, str],
@@ -333,8 +313,8 @@ def build(netlist_path: Path, floorplan_path: Path, core_path: Path, device_dir:
     for port in ("in", "out", "vdd", "vss", "vbp", "vbpc", "vbnc"):
         if port not in pins:
             raise LayoutError(f"{core_path}: the core has no labelled pin {port}")
-    core_met2 = flat_region(core_cell, layout, "met2").transformed(place.to_itrans(layout.dbu))
-    core_met1 = flat_region(core_cell, layout, "met1").transformed(place.to_itrans(layout.dbu))
+    core_met2 = region(core_cell, layout, "met2").merged().transformed(place.to_itrans(layout.dbu))
+    core_met1 = region(core_cell, layout, "met1").merged().transformed(place.to_itrans(layout.dbu))
     core_box = outline.transformed(place)
     base = core_box.top
     out_channel = snap(core_box.right + plan.out_gap)
@@ -354,7 +334,8 @@ def build(netlist_path: Path, floorplan_path: Path, core_path: Path, device_dir:
     transistors: dict[str, Transistor] = {}
     capacitors: dict[str, Capacitor] = {}
     for name, device in netlisted.items():
-        cell = load_device(layout, device_dir / f"{name}.gds", name)
+        cell = load_device(layout, device_dir / f"{name}.gds", f"{CELL}_{name}")
+        cell.flatten(-1, True)
         spot = plan.devices[name]
         if device.model == MIM:
             nets = {"top": device.nodes[0], "bottom": device.nodes[1]}
@@ -556,18 +537,16 @@ def build(netlist_path: Path, floorplan_path: Path, core_path: Path, device_dir:
     # labels on metal in the top cell
     for name, line in plan.columns.items():
         x = line["at"]
-        draw_label(draw, "met4", name, db.DBox(x - line["width"] / 2, 0, x + line["width"] / 2,
-                                              0.6))
+        draw.label("met4", name, db.DBox(x - line["width"] / 2, 0, x + line["width"] / 2, 0.6))
     for name, line in plan.rows.items():
         y = base + line["at"]
-        draw_label(draw, "met2", name, db.DBox(0, y - line["width"] / 2, 0.6,
-                                              y + line["width"] / 2))
-    draw_label(draw, "met5", "in", bump_box)
+        draw.label("met2", name, db.DBox(0, y - line["width"] / 2, 0.6, y + line["width"] / 2))
+    draw.label("met5", "in", bump_box)
     for net in PROBED:
         if net in plan.straps:
             y = base + plan.straps[net]
             x = min(reach[net])
-            draw_label(draw, "met2", net, db.DBox(x, y - WIRE / 2, x + 0.3, y + WIRE / 2))
+            draw.label("met2", net, db.DBox(x, y - WIRE / 2, x + 0.3, y + WIRE / 2))
     unlabelled = [port for port in PORTS
                   if port not in plan.columns and port not in plan.rows and port != "in"]
     if unlabelled:
@@ -602,12 +581,6 @@ def supply_spot(port: str, pin: db.DBox, spot: dict, track: float, core_box: db.
             return x, y
     raise LayoutError(f"the {port} track at x {track} finds no core met1 of {port} clear of the "
                       f"core's met2 at y {y:.3f}")
-
-
-def draw_label(draw: Drawing, metal: str, text: str, area: db.DBox) -> None:
-    layout = draw.layout
-    draw.cell.shapes(layout.layer(*PIN[metal])).insert(area)
-    draw.cell.shapes(layout.layer(*LABEL[metal])).insert(db.DText(text, db.DTrans(area.center())))
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -2,6 +2,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .layers import DRAWING
+
 
 def read_cell(path: Path | str, cell_name: str | None, error: type[Exception]) \
         -> tuple[db.Layout, db.Cell]:
@@ -23,3 +25,11 @@ def read_cell(path: Path | str, cell_name: str | None, error: type[Exception]) \
     if cell is None:
         raise error(f"{path} has no cell {cell_name}")
     return layout, cell
+
+
+def region(cell: db.Cell, layout: db.Layout, name: str) -> db.Region:
+    """Every shape of a drawing layer in a cell and its subcells."""
+    index = layout.find_layer(*DRAWING[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))

@@ -5,8 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .layers import DRAWING
-from .reading import read_cell
+from .reading import read_cell, region
 
 
 # half of the widest tap gap that the metal checks look across, um
@@ -21,13 +20,6 @@ class RingError(Exception):
 class Devices:
     where: str
     centres: list[db.Point]
-
-
-def region(cell: db.Cell, layout: db.Layout, name: str) -> db.Region:
-    index = layout.find_layer(*DRAWING[name])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
 
 
 def gates(cell: db.Cell, layout: db.Layout) -> db.Region:
