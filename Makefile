@@ -93,8 +93,9 @@ $(BENCHES)/.rendered: $(SIZES) $(PIXEL_NETLIST) $(wildcard templates/*.sp.j2) si
 	touch $@
 
 PIXEL_GDS := $(BUILD)/gds/pixel.gds
+PIXEL_LEF := $(BUILD)/lef/pixel.lef
 
-layout: $(GDS) $(PIXEL_GDS)
+layout: $(GDS) $(PIXEL_GDS) $(PIXEL_LEF)
 
 $(DEVICES)/.drawn: $(SIZES) $(PIXEL_NETLIST) layout/devices.tcl
 	rm -rf $(DEVICES)
@@ -110,6 +111,13 @@ $(GDS): $(DEVICES)/.drawn $(wildcard akin_sizer/layout/*.py) akin_sizer/sizes.py
 $(PIXEL_GDS): $(GDS) $(PIXEL_NETLIST) layout/pixel.toml akin_sizer/netlist.py | $(STAMP)
 	$(RUN) -m akin_sizer.layout.pixel --netlist $(PIXEL_NETLIST) --core $(GDS) \
 	    --devices $(DEVICES) --output $@
+
+# the abstract, written by Magic from the built pixel
+$(PIXEL_LEF): $(PIXEL_GDS) layout/lef.tcl
+	mkdir -p $(dir $@)
+	GDS=$(PIXEL_GDS) CELL=pixel LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl \
+	    > $(BUILD)/lef.log 2>&1 || { tail -5 $(BUILD)/lef.log; rm -f $@; exit 1; }
+	test -s $@
 
 # the project's own checks, on the clean build
 check: views | $(STAMP)
@@ -129,9 +137,10 @@ test: tables sizes views | $(STAMP)
 	$(MAKE) --no-print-directory signoff
 
 # the only target that writes committed files
-refresh: $(TABLES)/eta.csv $(SCHEMATIC)
+refresh: $(TABLES)/eta.csv $(SCHEMATIC) $(PIXEL_LEF)
 	cp $(TABLES)/*.csv tables/
 	cp $(SCHEMATICS)/$(CELL).sch $(SCHEMATICS)/$(CELL).sym xschem/
+	mkdir -p lef && cp $(PIXEL_LEF) lef/
 
 clean:
 	rm -rf $(BUILD)

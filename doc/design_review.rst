@@ -143,9 +143,14 @@ Findings of the first review
      - blocks sign-off
      - The build writes ``build/lef/pixel.lef``, and ``make refresh``, which neither ``make``,
        ``make test`` nor CI runs, refreshes the committed copy.
-     - Not built yet. The pixel's layout exists (``build/gds/pixel.gds``, written by ``make
-       layout`` under ``build/`` alone), and its LEF comes with the pixel views, where
-       ``views:pixel:lef`` stands in ``signoff/pending``.
+     - ``make layout`` writes ``build/lef/pixel.lef`` with ``layout/lef.tcl``, and only ``make
+       refresh`` copies it to the committed ``lef/pixel.lef``. The sign-off's ``rebuilt`` check
+       holds the two equal and its ``lef`` check judges the committed one against the layout,
+       both in every CI run. The fault ``stale_lef`` of ``signoff/pixel.toml`` edits the
+       committed abstract's size in the sign-off's copy and is caught by ``rebuilt``.
+       ``tests/test_lef.py`` holds the built abstract's size, pins, directions and obstructions,
+       and makes ``layout/lef.tcl`` fail on a missing port, an extra port, a missing cell and an
+       unreadable GDS.
    * - R12
      - The eta patch breaks the weak-inversion check in the fit, which runs first, so the
        prediction check never runs. A fit through the same law would cancel the patch.

@@ -237,9 +237,10 @@ lines 8.05 um, where they pass under CH's plate. CF2's capm runs from 7.9 um to 
 0.68 um remain to the top edge.
 The 18 um pitch of the reference design is not pursued here.
 
-Every port is labelled on the metal of its line in the top cell, ``in`` on the bump, and the
-internal nets ``out``, ``hold`` and ``gain_node`` on their straps, so that the benches can probe
-them after extraction.
+Every port is labelled on the metal of its line in the top cell with a pin shape, ``in`` on the
+bump. The internal nets ``out``, ``hold`` and ``gain_node`` are named on their straps by a text
+alone, so that the benches can probe them after extraction while the abstract holds no pin for
+them.
 
 Two rules of the MIMs shape the floorplan. Because capm.10 allows no edge of nwell, diff, tap,
 poly, li1 or met1 inside capm, the capacitors sit above the row lines and only met2 (the ``vhb``
@@ -247,6 +248,49 @@ line) runs under one of them. Magic's capm.11 keeps unrelated met3 1.34 um from 
 stacks' met3 pads lie at least 5 um under the capacitors, and the met3 jogs of the pixel above lie
 1.38 um or more from this pixel's capm, whose top is 0.68 um under the cell's top edge. Met4 that
 crossed a capacitor would merge with its top plate, so no line crosses one.
+
+Abstract
+--------
+
+``make layout`` also writes the abstract ``build/lef/pixel.lef``, which Magic derives from the
+built GDS with ``layout/lef.tcl`` (``lef write -hide``). Every port is a pin on the metal of its
+line. The rest of each layer is covered by obstructions that fill the layer's extent around the
+pins, because the pixel is placed by abutment and never routed over. The script refuses a layout that lacks a port or has
+one more. ``make refresh`` alone copies the abstract to the committed ``lef/pixel.lef``, and the
+sign-off holds the two equal (``rebuilt``) and checks the committed one against the layout
+(``lef``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Direction
+     - Use
+     - Layer
+   * - ``vdd``
+     - inout
+     - power
+     - met4
+   * - ``vss``
+     - inout
+     - ground
+     - met4
+   * - ``vbp``, ``vbpc``, ``vbnc``
+     - input
+     - signal
+     - met4
+   * - ``rst``, ``gsel``, ``gselb``, ``sh``, ``shb``, ``vhb``, ``rselb``
+     - input
+     - signal
+     - met2
+   * - ``in``
+     - input
+     - signal
+     - met5
+   * - ``col``
+     - output
+     - signal
+     - met4
 
 Testbenches
 -----------

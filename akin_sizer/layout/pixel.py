@@ -19,7 +19,8 @@ CORE = "ctia_amp"
 FLOORPLAN = Path("layout/pixel.toml")
 PORTS = ("in", "vdd", "vss", "vbp", "vbpc", "vbnc", "rst", "gsel", "gselb", "sh", "shb", "vhb",
          "rselb", "col")
-# internal nets labelled in the top cell, so that benches can probe them after extraction
+# internal nets named in the top cell, so that benches can probe them after extraction; they
+# carry no pin shape, so they are no ports of the abstract
 PROBED = ("out", "hold", "gain_node")
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -546,7 +547,7 @@ def build(netlist_path: Path, floorplan_path: Path, core_path: Path, device_dir:
         if net in plan.straps:
             y = base + plan.straps[net]
             x = min(reach[net])
-            draw.label("met2", net, db.DBox(x, y - WIRE / 2, x + 0.3, y + WIRE / 2))
+            draw.name("met2", net, db.DPoint(x + 0.15, y))
     unlabelled = [port for port in PORTS
                   if port not in plan.columns and port not in plan.rows and port != "in"]
     if unlabelled:

@@ -78,8 +78,11 @@ class Canvas:
 
     def label(self, metal: str, text: str, area: db.DBox) -> None:
         self.cell.shapes(self.layout.layer(*PIN[metal])).insert(area)
-        self.cell.shapes(self.layout.layer(*LABEL[metal])).insert(
-            db.DText(text, db.DTrans(area.center())))
+        self.name(metal, text, area.center())
+
+    def name(self, metal: str, text: str, at: db.DPoint) -> None:
+        """A net name with no pin shape, which Magic reads as a label and not as a port."""
+        self.cell.shapes(self.layout.layer(*LABEL[metal])).insert(db.DText(text, db.DTrans(at)))
 
     def tap_strip(self, area: db.DBox, implant: str, corner_gap: float = 0.0) -> None:
         """Tap under its implant with licons, li1, mcons and met1 along its length."""
