@@ -5,8 +5,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import (benches, fit, ngspice, physics, prediction, schematic, settling, sizer, sweep,
-               tables)
+from . import (benches, datasheet, fit, ngspice, physics, prediction, schematic, settling, sizer,
+               sweep, tables)
 from .corners import LIMITS, CornerError, read_corners
 from .sizes import SIZES, SizesError, check_sizes, read_sizes
 
@@ -42,13 +42,24 @@ def run_fit(arguments: argparse.Namespace) -> int:
 
 
 def run_compare(arguments: argparse.Namespace) -> int:
-    problems = tables.compare(arguments.committed, arguments.built)
+    if arguments.committed.suffix == ".rst":
+        problems = datasheet.compare(arguments.committed, arguments.built)
+    else:
+        problems = tables.compare(arguments.committed, arguments.built)
     for problem in problems:
         print(f"compare: {problem}")
     if problems:
         print(f"compare: {arguments.built} differs from {arguments.committed}")
         return 1
     print(f"compare: {arguments.built} matches {arguments.committed}")
+    return 0
+
+
+def run_datasheet(arguments: argparse.Namespace) -> int:
+    sheet = datasheet.build(arguments.report, arguments.sizes, arguments.pixel, arguments.config,
+                            arguments.pending, arguments.output.stem)
+    for path in datasheet.write(sheet, arguments.output):
+        print(f"datasheet: wrote {path}")
     return 0
 
 
@@ -156,10 +167,22 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--limits", type=Path, default=LIMITS)
     command.set_defaults(run=run_fit)
 
-    command = commands.add_parser("compare", help="committed tables against rebuilt ones")
+    command = commands.add_parser("compare", help="committed tables, or a committed datasheet "
+                                  "(.rst), against rebuilt ones")
     command.add_argument("committed", type=Path)
     command.add_argument("built", type=Path)
     command.set_defaults(run=run_compare)
+
+    command = commands.add_parser("datasheet", help="the pixel's datasheet from the sizes and "
+                                  "one sign-off run")
+    command.add_argument("--report", type=Path, default=datasheet.REPORT)
+    command.add_argument("--sizes", type=Path, default=SIZES)
+    command.add_argument("--pixel", type=Path, default=datasheet.PIXEL)
+    command.add_argument("--config", type=Path, default=datasheet.CONFIG)
+    command.add_argument("--pending", type=Path, default=datasheet.PENDING)
+    command.add_argument("--output", type=Path, default=datasheet.OUTPUT,
+                         help="the rst; its plots go into the folder of the same name beside it")
+    command.set_defaults(run=run_datasheet)
 
     command = commands.add_parser("size", help="sizes, bias and predictions from the intent")
     command.add_argument("intent", type=Path, nargs="?", default=sizer.INTENT)
@@ -214,7 +237,7 @@ def main(argv: list[str] | None = None) -> int:
         return arguments.run(arguments)
     except (CornerError, tables.TableError, ngspice.SpiceError, sizer.SizerError, SizesError,
             schematic.SchematicError, benches.BenchError, prediction.PredictionError,
-            settling.SettlingError, ValueError) as error:
+            settling.SettlingError, datasheet.DatasheetError, ValueError) as error:
         print(f"akin-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
 
