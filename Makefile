@@ -19,7 +19,7 @@ GDS := $(BUILD)/gds/$(CELL).gds
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all tables sizes views schematic benches layout check signoff test refresh clean
+.PHONY: all tables sizes views schematic benches layout check signoff datasheet test refresh clean
 .DELETE_ON_ERROR:
 
 all: tables sizes views
@@ -123,15 +123,25 @@ check: views | $(STAMP)
 signoff: views | $(STAMP)
 	signoff run signoff/pixel.toml -v
 
+# the datasheet of the last sign-off run, held equal to the committed one
+REPORT := $(BUILD)/signoff/pixel/report.json
+DATASHEET_INPUTS := --report $(REPORT) --sizes $(SIZES) --pixel $(PIXEL_NETLIST)
+
+datasheet: | $(STAMP)
+	$(RUN) -m akin_sizer.cli datasheet $(DATASHEET_INPUTS) --output $(BUILD)/doc/datasheet.rst
+	$(RUN) -m akin_sizer.cli compare doc/datasheet.rst $(BUILD)/doc/datasheet.rst
+
 test: tables sizes views | $(STAMP)
 	$(RUN) -m pytest -q -rx tests
 	$(MAKE) --no-print-directory check
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory datasheet
 
 # the only target that writes committed files
 refresh: $(TABLES)/eta.csv $(SCHEMATIC)
 	cp $(TABLES)/*.csv tables/
 	cp $(SCHEMATICS)/$(CELL).sch $(SCHEMATICS)/$(CELL).sym xschem/
+	$(RUN) -m akin_sizer.cli datasheet $(DATASHEET_INPUTS) --output doc/datasheet.rst
 
 clean:
 	rm -rf $(BUILD)
