@@ -75,6 +75,7 @@ class Row:
 class Figure:
     where: str
     value: float
+    unit: str
 
 
 @dataclass(frozen=True)
@@ -216,7 +217,7 @@ def read_values(path: Path) -> dict[str, list[Figure]]:
         if netlist != "layout":
             raise DatasheetError(f"{path} line {number}: {row} at {where} was judged on the "
                                  f"{netlist or 'unnamed'} netlist, not after extraction")
-        values.setdefault(row, []).append(Figure(where, value))
+        values.setdefault(row, []).append(Figure(where, value, unit))
     return values
 
 
@@ -233,6 +234,11 @@ def check_rows(run: Run, rows: list[Row]) -> None:
         figures = run.values.get(row.name)
         if not figures:
             raise DatasheetError(f"row {row.name} has no figure in {path}")
+        for figure in figures:
+            if figure.unit != row.unit:
+                raise DatasheetError(f"{path}: row {row.name} at {figure.where} is in "
+                                     f"{figure.unit!r}, where the specification has "
+                                     f"{row.unit!r}")
         worst = spec["figures"].get(f"spec.{row.name}")
         if not isinstance(worst, dict) or not isinstance(worst.get("value"), (int, float)):
             raise DatasheetError(f"row {row.name} has no figure in {run.path}")

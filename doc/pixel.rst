@@ -423,6 +423,16 @@ schematic column comes from ``signoff sim signoff/pixel.toml BENCH --schematic -
 tt,ss_hot,ff_cold`` of the same benches at the same commit. The sign-off simulates the same
 extracted wiring at every corner, and the corner's cap setting moves only the MIMs.
 
+The datasheet ("CTIA pixel datasheet") is generated from such a run by ``python -m
+akin_sizer.cli datasheet``. It gives every row with its limit, the sizer's prediction where the
+sizer makes one, the figure at every corner and its margin, and also the open items of the pending
+list, the devices, the area, the charge capacities, the noise and plots of the ramp, reset and
+readout benches drawn from the run's own data files. ``make refresh`` writes the committed copy
+into ``doc/``, and ``make test`` builds a fresh one after the sign-off and compares the two with
+``python -m akin_sizer.cli compare doc/datasheet.rst build/doc/datasheet.rst``. A figure may move
+by the larger of 1 % of itself and 1 % of its row's limit, because some figures sit at the
+solver's resolution. Every other cell and line must be equal, except the line that names the run.
+
 .. list-table::
    :header-rows: 1
    * - ``area`` (um2)
