@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from .measure import LONG_RESET_S, SETTLE_S, WAIT_S
+from .measure import LONG_RESET_S, MODES, WAIT_S
 from .netlist import NetlistError, read_subcircuit, subcircuit
 from .sizes import BIAS_PORTS, Sizes
 
@@ -126,13 +126,13 @@ def charged_ff(pixel: Path, kit: Path, sizes: Sizes) -> dict[str, float]:
 
 def ramp_timing(pixel: Path, kit: Path, charged: dict[str, float]) -> dict[str, float]:
     """Detector currents for 1.5 V in 100 us at typical capacitance, and a stop time that lets
-    the slower mode travel 2 V on the charged capacitance."""
+    each mode travel 2 V on the charged capacitance from its own t0."""
     typical = feedback_ff(pixel, kit, "nom")
     timing = {f"current_{mode}_na": RAMP_V * typical[mode] / RAMP_US for mode in FEEDBACK}
-    travel_us = max(TRAVEL_V * charged[mode] / timing[f"current_{mode}_na"]
-                    for mode in FEEDBACK)
-    timing.update(release_us=RELEASE_US, step_us=STEP_US,
-                  stop_us=round(RELEASE_US + SETTLE_S * 1e6 + travel_us))
+    travel_us = max(mode.settle_s * 1e6
+                    + TRAVEL_V * charged[mode.name] / timing[f"current_{mode.name}_na"]
+                    for mode in MODES)
+    timing.update(release_us=RELEASE_US, step_us=STEP_US, stop_us=round(RELEASE_US + travel_us))
     return timing
 
 

@@ -10,6 +10,9 @@ from typing import NamedTuple
 COLUMNS = ("time", "out", "in", "rst", "idet")
 MINIMUM_ROWS = 3
 SETTLE_S = 5e-6
+# 10 fF mode settles after the release in up to 12.3 us on the extracted pixel, so its window
+# starts at the reset row's 20 us limit, by which a pixel that meets that row has settled
+SETTLE_LOW_S = 20e-6
 WAIT_S = 60e-6
 LINE_S = 20e-6
 LONG_RESET_S = 200e-6
@@ -41,18 +44,20 @@ class Trace(NamedTuple):
 
 @dataclass(frozen=True)
 class Mode:
+    name: str
     file: str
     swing: str
     nonlinearity: str
     detector_move: str
     capacitance: str
     capacity: str
+    settle_s: float
 
 
-MODES = (Mode("ramp_high.txt", "swing_v", "inl_pct", "vdet_move_mv", "capacitance_high_ff",
-              "capacity_hi_ke"),
-         Mode("ramp_low.txt", "swing_low_v", "inl_low_pct", "vdet_move_low_mv",
-              "capacitance_low_ff", "capacity_lo_ke"))
+MODES = (Mode("high", "ramp_high.txt", "swing_v", "inl_pct", "vdet_move_mv", "capacitance_high_ff",
+              "capacity_hi_ke", SETTLE_S),
+         Mode("low", "ramp_low.txt", "swing_low_v", "inl_low_pct", "vdet_move_low_mv",
+              "capacitance_low_ff", "capacity_lo_ke", SETTLE_LOW_S))
 
 
 # wrdata files
@@ -187,9 +192,9 @@ def release(time: list[float], reset: list[float]) -> float:
     return edge(time, reset, rising=False)
 
 
-def start_time(trace: Trace) -> float:
+def start_time(trace: Trace, settle: float = SETTLE_S) -> float:
     """t0, the settling time after the release."""
-    start = release(trace.time, trace.reset) + SETTLE_S
+    start = release(trace.time, trace.reset) + settle
     if start > trace.time[-1]:
         raise MeasureError(f"t0 at {start * 1e6:g} us is past the data's end at "
                            f"{trace.time[-1] * 1e6:g} us")
@@ -393,7 +398,7 @@ def readout(folder: Path) -> Iterator[tuple[str, float]]:
 # benches
 
 def ramp_figures(trace: Trace, mode: Mode) -> Iterator[tuple[str, float]]:
-    start = start_time(trace)
+    start = start_time(trace, mode.settle_s)
     swing_v = swing(trace.time, trace.out, start)
     yield mode.swing, swing_v
 

@@ -318,8 +318,8 @@ loop there. ``servo_shift_db`` is the change of that reading with the servo corn
 ``ramp`` runs one pixel in each mode in the same transient. Both are held in reset for 5 us and
 then released. The detector currents give 1.5 V in 100 us on the drawn capacitance at the typical
 corner (1.649 nA in 110 fF mode and 0.150 nA in 10 fF mode). The stop time lets the slower mode
-travel 2 V at the cap-high corner with 25 % more capacitance than drawn, which gives 212 us, so at
-the other corners the ramps run on into saturation. The allowance covers the extracted pixel, whose
+travel 2 V from its t0 at the cap-high corner with 25 % more capacitance than drawn, which gives
+227 us, so at the other corners the ramps run on into saturation. The allowance covers the extracted pixel, whose
 10 fF mode charges 11 % to 17 % more than the kit's formula over the corners (see "Capacitance
 after extraction"). The detector enters the stop time only through
 the amplifier's finite gain, as (CF + Cdet) / A with the sizer's lowest predicted gain, which adds
@@ -329,8 +329,11 @@ netlist, the kit's MIM parameters and the sizes. The deck writes ``time``, ``out
 ``rst`` and the detector current of each mode with ``wrdata`` into ``ramp_high.txt`` and
 ``ramp_low.txt``, and ``python3 -m akin_sizer.measure ramp`` prints the figures from them.
 
-The ramp window starts 5 us after the release (t0) and ends where ``out`` has risen 1.5 V from
-its level at t0, interpolated between samples.
+The ramp window starts at t0 and ends where ``out`` has risen 1.5 V from its level at t0,
+interpolated between samples. t0 lies 5 us after the release in 110 fF mode and 20 us after it in
+10 fF mode. The 10 fF loop has a feedback factor about ten times smaller and settles after the
+release in up to 12.3 us on the extracted pixel (``reset_settle``), so its window starts at the
+reset row's limit, by which every pixel that meets that row has settled.
 
 .. list-table::
    :header-rows: 1

@@ -102,12 +102,13 @@ def test_feedback_capacitance_by_hand(pixel: Path):
 
 def test_ramp_timing_by_hand(ramp: dict):
     # 1.5 V in 100 us on 109.96 fF and 9.99 fF; the 10 fF mode at cap-high, with 25 % more
-    # capacitance, is the slower to travel 2 V
+    # capacitance, is the slower to travel 2 V, and it does so from its t0 20 us after the
+    # release at 5 us
     assert ramp["current_high_na"] == pytest.approx(1.5 * 109.96025 / 100, rel=1e-6)
     assert ramp["current_low_na"] == pytest.approx(1.5 * 9.99045 / 100, rel=1e-6)
     travel = 2.0 * 2.23 * 2.33 ** 2 * 1.25 / (1.5 * 9.99045 / 100)
     assert travel == pytest.approx(202.0, abs=0.1)
-    assert ramp["stop_us"] == round(5 + 5 + travel)
+    assert ramp["stop_us"] == round(5 + 20 + travel)
 
 
 def test_reset_timing_by_hand(timing: dict, sizes: Sizes, repo: Path, tmp_path: Path):

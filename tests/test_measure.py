@@ -150,6 +150,12 @@ def test_release_is_the_last_falling_edge_of_rst():
     trace = measure.Trace(time, [0.5] * 61, [0.6] * 61, reset, [40e-9] * 61)
     assert measure.release(time, reset) == pytest.approx(29.5e-6, rel=1e-12)
     assert measure.start_time(trace) == pytest.approx(34.5e-6, rel=1e-12)
+    assert measure.start_time(trace, 20e-6) == pytest.approx(49.5e-6, rel=1e-12)
+
+
+def test_10_fF_window_starts_20_us_after_the_release():
+    settle = {mode.name: mode.settle_s for mode in measure.MODES}
+    assert settle == {"high": 5e-6, "low": 20e-6}
 
 
 @pytest.mark.parametrize("reset, message", [(0.0, "rst never rises above 0 V"),
@@ -242,7 +248,10 @@ def test_unknown_or_missing_bench_fails(arguments, message, capsys):
 def test_ramp_prints_ten_figures_from_the_repo_root(repo, tmp_path):
     slope = 1.8 / 61.3e-6
     write(tmp_path / "ramp_high.txt", ramp(bent(1.8, 61.3, 0.0), current=110e-15 * slope))
-    write(tmp_path / "ramp_low.txt", ramp(bent(1.8, 61.3, 0.0), current=10e-15 * slope))
+    # the 10 fF window starts 15 us after the 110 fF one, and so does its rise
+    late = measure.MODES[1].settle_s - HIGH.settle_s
+    write(tmp_path / "ramp_low.txt", ramp(lambda elapsed: bent(1.8, 61.3, 0.0)(
+        max(elapsed - late, 0.0)), current=10e-15 * slope))
     result = run(repo, tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""

@@ -68,7 +68,8 @@ def test_ramp_slope_against_the_capacitance_by_hand(repo: Path, benches, sizes: 
 
     # two points of the ramp 50 us apart, read straight from the data, against I / C
     trace = measure.read_wrdata(folder / f"ramp_{mode}.txt")
-    start = measure.start_time(trace)
+    settle = {ramp.name: ramp.settle_s for ramp in measure.MODES}[mode]
+    start = measure.start_time(trace, settle)
     rise = (measure.interpolate(trace.time, trace.out, start + 50e-6)
             - measure.interpolate(trace.time, trace.out, start)) / 50e-6
     current = trace.current[len(trace.current) // 2]
