@@ -102,12 +102,13 @@ def deck(title: str, corner: Corner, body: str, control: str, options: str) -> s
     ])
 
 
-def run(text: str, folder: Path) -> str:
-    """Runs one deck in batch mode in folder and returns its log; any ngspice error raises."""
+def run(text: str, folder: Path, init: str = "") -> str:
+    """Runs one deck in batch mode in folder and returns its log; any ngspice error raises.
+    init holds more .spiceinit lines, such as an osdi load."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT + init)
     (folder / "run.sp").write_text(text)
     log_path = folder / "run.log"
     with log_path.open("w") as log:
