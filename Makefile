@@ -19,12 +19,13 @@ GDS := $(BUILD)/gds/$(CELL).gds
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all tables sizes views schematic benches layout check signoff test refresh clean
+.PHONY: all tables sizes views schematic benches layout model check check-model signoff test \
+        refresh clean
 .DELETE_ON_ERROR:
 
 all: tables sizes views
 
-views: schematic benches layout
+views: schematic benches layout model
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -111,6 +112,36 @@ $(PIXEL_GDS): $(GDS) $(PIXEL_NETLIST) layout/pixel.toml akin_sizer/netlist.py | 
 	$(RUN) -m akin_sizer.layout.pixel --netlist $(PIXEL_NETLIST) --core $(GDS) \
 	    --devices $(DEVICES) --output $@
 
+# the behavioural model: the compiled module and its parameters per corner, from the extracted
+# pixel, the kit and the sizes
+MODELS := $(BUILD)/models
+MODEL_LIBRARY := $(MODELS)/ctia_integrator.lib
+MODEL_OSDI := $(MODELS)/ctia_integrator.osdi
+MODEL_EXTRACTED := $(MODELS)/extracted/pixel.spice
+
+model: $(MODEL_OSDI) $(MODEL_LIBRARY)
+
+$(MODEL_OSDI): models/ctia_integrator.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# signoff extract reads the layout that signoff/pixel.toml names, under build/
+$(MODEL_EXTRACTED): $(PIXEL_GDS) $(PIXEL_NETLIST) signoff/pixel.toml
+	signoff extract signoff/pixel.toml pixel --to $(dir $@) --out $(MODELS)/extract
+	test -s $@
+
+$(MODEL_LIBRARY): $(MODEL_EXTRACTED) $(SIZES) $(PIXEL_NETLIST) signoff/pixel.limits.toml \
+                  $(wildcard tables/*.csv) \
+                  $(addprefix akin_sizer/,model.py benches.py parasitics.py tables.py cli.py) \
+                  | $(STAMP)
+	$(RUN) -m akin_sizer.cli model $(SIZES) --pixel $(PIXEL_NETLIST) \
+	    --extracted $(MODEL_EXTRACTED) --output $@
+
+# the model on the ramp bench against the sign-off's transistor-level ramps
+check-model: views | $(STAMP)
+	$(RUN) -m akin_sizer.cli check-model --library $(MODEL_LIBRARY) --osdi $(MODEL_OSDI) \
+	    --deck $(BENCHES)/ramp.sp --pixel $(PIXEL_NETLIST) --runs $(BUILD)/runs/model
+
 # the project's own checks, on the clean build
 check: views | $(STAMP)
 	$(RUN) -m akin_sizer.layout.ring $(GDS)
@@ -127,11 +158,13 @@ test: tables sizes views | $(STAMP)
 	$(RUN) -m pytest -q -rx tests
 	$(MAKE) --no-print-directory check
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory check-model
 
 # the only target that writes committed files
-refresh: $(TABLES)/eta.csv $(SCHEMATIC)
+refresh: $(TABLES)/eta.csv $(SCHEMATIC) $(MODEL_LIBRARY)
 	cp $(TABLES)/*.csv tables/
 	cp $(SCHEMATICS)/$(CELL).sch $(SCHEMATICS)/$(CELL).sym xschem/
+	cp $(MODEL_LIBRARY) models/
 
 clean:
 	rm -rf $(BUILD)

@@ -5,8 +5,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import (benches, fit, ngspice, physics, prediction, schematic, settling, sizer, sweep,
-               tables)
+from . import (benches, fit, measure, model, model_check, ngspice, physics, prediction,
+               schematic, settling, sizer, sweep, tables)
 from .corners import LIMITS, CornerError, read_corners
 from .sizes import SIZES, SizesError, check_sizes, read_sizes
 
@@ -137,6 +137,42 @@ def run_settling(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def run_model(arguments: argparse.Namespace) -> int:
+    command = " ".join(["python -m akin_sizer.cli model", str(arguments.sizes),
+                        f"--extracted {arguments.extracted}", f"--output {arguments.output}"])
+    models = model.build(arguments.sizes, arguments.pixel, arguments.extracted,
+                         ngspice.kit_root(), arguments.tables, read_corners(arguments.limits))
+    model.write_library(models, arguments.output, command)
+    print(f"model: {'corner':8} {'CF low fF':>9} {'CF high fF':>10} {'gain':>7} {'reset V':>7} "
+          f"{'limit V':>7} {'MR fC':>6} {'step low mV':>11}")
+    for entry in models:
+        values = entry.values
+        print(f"model: {entry.corner:8} {values['cf_low'] * 1e15:9.3f} "
+              f"{values['cf_high'] * 1e15:10.3f} {values['gain']:7.0f} "
+              f"{values['reset_level']:7.3f} {values['out_limit']:7.3f} "
+              f"{entry.pedestal.charge_fc:6.3f} "
+              f"{values['pedestal_charge'] / values['cf_low'] * 1e3:11.1f}")
+    print(f"model: wrote {arguments.output}")
+    return 0
+
+
+def run_check_model(arguments: argparse.Namespace) -> int:
+    corners = read_corners(arguments.limits)
+    print(f"check-model: {arguments.library} on {arguments.deck} at "
+          f"{', '.join(corner.name for corner in corners)}, against {arguments.transistor}")
+    runs = model_check.simulate(arguments.library, arguments.osdi, arguments.deck,
+                                arguments.pixel, corners, arguments.runs, arguments.workers)
+    rows = model_check.check(arguments.transistor, runs)
+    for line in model_check.report(rows):
+        print(f"check-model: {line}")
+    misses = [row for row in rows if row.passed is False]
+    for row in misses:
+        print(f"check-model: MISS {row.name}: {model_check.error_text(row)}, "
+              f"limit {row.limit}")
+    print(f"check-model: {'fail' if misses else 'pass'}")
+    return 1 if misses else 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="akin-sizer")
     commands = top.add_subparsers(dest="command", required=True)
@@ -205,6 +241,28 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--runs", type=Path, default=settling.RUNS)
     command.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     command.set_defaults(run=run_settling)
+
+    command = commands.add_parser("model", help="the behavioural model's parameters per corner")
+    command.add_argument("sizes", type=Path, nargs="?", default=SIZES)
+    command.add_argument("--pixel", type=Path, default=Path("build/netlist/pixel.spice"))
+    command.add_argument("--extracted", type=Path, default=model.EXTRACTED,
+                         help="the pixel as signoff extract writes it")
+    command.add_argument("--tables", type=Path, default=tables.TABLES)
+    command.add_argument("--limits", type=Path, default=LIMITS)
+    command.add_argument("--output", type=Path, default=model.LIBRARY)
+    command.set_defaults(run=run_model)
+
+    command = commands.add_parser("check-model", help="the behavioural model's ramp against the "
+                                  "sign-off's transistor-level ramp")
+    command.add_argument("--library", type=Path, default=model.LIBRARY)
+    command.add_argument("--osdi", type=Path, default=model_check.OSDI)
+    command.add_argument("--deck", type=Path, default=Path("build/benches/ramp.sp"))
+    command.add_argument("--pixel", type=Path, default=Path("build/netlist/pixel.spice"))
+    command.add_argument("--transistor", type=Path, default=model_check.TRANSISTOR)
+    command.add_argument("--limits", type=Path, default=LIMITS)
+    command.add_argument("--runs", type=Path, default=model_check.RUNS)
+    command.add_argument("--workers", type=int, default=model_check.WORKERS)
+    command.set_defaults(run=run_check_model)
     return top
 
 
@@ -214,7 +272,8 @@ def main(argv: list[str] | None = None) -> int:
         return arguments.run(arguments)
     except (CornerError, tables.TableError, ngspice.SpiceError, sizer.SizerError, SizesError,
             schematic.SchematicError, benches.BenchError, prediction.PredictionError,
-            settling.SettlingError, ValueError) as error:
+            settling.SettlingError, model.ModelError, measure.MeasureError,
+            ValueError) as error:
         print(f"akin-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
 
