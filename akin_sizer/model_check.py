@@ -1,3 +1,4 @@
+import math
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -17,6 +18,7 @@ MODES = {"high": "110 fF", "low": "10 fF"}
 RESET_V = 20e-3
 SLOPE = 0.02
 BEFORE_RELEASE_S = 1e-6
+RELEASE_S = 0.05e-6
 FLAT_S = 10e-6
 FLAT_V = 1e-3
 WORKERS = 3
@@ -25,9 +27,13 @@ TERMINALS = ("in", "out", "rst", "gsel", "vdd", "vss")
 
 @dataclass(frozen=True)
 class Figures:
+    release_s: float
+    start_s: float
+    end_s: float
     reset_v: float
     start_v: float
     slope_v_per_s: float
+    step_v: float
     last_v: float
     last_move_v: float
     swing_v: float | None = None
@@ -54,9 +60,12 @@ def ramp_file(folder: Path, mode: str) -> Path:
     return Path(folder) / f"ramp_{mode}.txt"
 
 
-def figures(trace: Trace, with_swing: bool = False) -> Figures:
-    """The reset level 1 us before the release, the level at t0, the least-squares slope over the
-    measure module's window, the last level and its movement over the last 10 us."""
+def figures(trace: Trace, window: tuple[float, float] | None = None,
+            with_swing: bool = False) -> Figures:
+    """The reset level 1 us before the release, the level at t0, the least-squares slope over
+    the window (by default the measure module's, from t0 to 1.5 V above its level), the fitted
+    line's step over the reset level at the release, the last level and its movement over the
+    last 10 us."""
     release = measure.release(trace.time, trace.reset)
     before = release - BEFORE_RELEASE_S
     if before < trace.time[0]:
@@ -67,20 +76,28 @@ def figures(trace: Trace, with_swing: bool = False) -> Figures:
                            f"release at {release * 1e6:.3f} us")
     reset = measure.interpolate(trace.time, trace.out, before)
 
-    start = measure.start_time(trace)
+    if window is None:
+        start = measure.start_time(trace)
+        window = start, measure.window_end(trace.time, trace.out, start)
+    start, end = window
+    if end > trace.time[-1]:
+        raise MeasureError(f"the window ends at {end * 1e6:.3f} us, after the data's end at "
+                           f"{trace.time[-1] * 1e6:g} us")
     level = measure.interpolate(trace.time, trace.out, start)
-    window = measure.clip(trace, start, measure.window_end(trace.time, trace.out, start))
-    rate = measure.slope(window.time, window.out)
-    if rate <= 0:
-        raise MeasureError(f"out falls at {rate:g} V/s over the window")
+    clipped = measure.clip(trace, start, end)
+    rate = measure.slope(clipped.time, clipped.out)
+    middle = math.fsum(clipped.time) / len(clipped.time)
+    centre = math.fsum(clipped.out) / len(clipped.out)
+    step = centre - rate * (middle - release) - reset
 
-    end = trace.time[-1]
-    if end - FLAT_S < start:
-        raise MeasureError(f"the data end {(end - start) * 1e6:.1f} us after t0, within "
+    last = trace.time[-1]
+    if last - FLAT_S < start:
+        raise MeasureError(f"the data end {(last - start) * 1e6:.1f} us after t0, within "
                            f"{FLAT_S * 1e6:g} us")
-    tail, = measure.clip_columns(trace.time, [trace.out], end - FLAT_S, end)
+    tail, = measure.clip_columns(trace.time, [trace.out], last - FLAT_S, last)
     swing = measure.swing(trace.time, trace.out, start) if with_swing else None
-    return Figures(reset, level, rate, trace.out[-1], max(tail) - min(tail), swing)
+    return Figures(release, start, end, reset, level, rate, step, trace.out[-1],
+                   max(tail) - min(tail), swing)
 
 
 def compare_mode(corner: str, mode: str, transistor: Figures, model: Figures) -> list[Row]:
@@ -90,6 +107,8 @@ def compare_mode(corner: str, mode: str, transistor: Figures, model: Figures) ->
             abs(model.reset_v - transistor.reset_v) <= RESET_V),
         Row(corner, mode, "level at t0", transistor.start_v, model.start_v,
             model.start_v - transistor.start_v, "V", "none", None),
+        Row(corner, mode, "release step", transistor.step_v, model.step_v,
+            model.step_v - transistor.step_v, "V", "none", None),
         Row(corner, mode, "slope", transistor.slope_v_per_s, model.slope_v_per_s,
             model.slope_v_per_s / transistor.slope_v_per_s - 1, "V/us", f"{SLOPE * 100:g} %",
             abs(model.slope_v_per_s / transistor.slope_v_per_s - 1) <= SLOPE),
@@ -99,14 +118,15 @@ def compare_mode(corner: str, mode: str, transistor: Figures, model: Figures) ->
             raise MeasureError("the 110 fF transistor ramp has no swing")
 
         # the model's limit is where its own 110 fF ramp has come to rest
-        if model.last_move_v > FLAT_V:
-            raise MeasureError(f"the model's 110 fF ramp still moves "
-                               f"{model.last_move_v * 1e3:.2f} mV over its last "
-                               f"{FLAT_S * 1e6:g} us, so it never reaches its output limit")
         linear_end = transistor.start_v + transistor.swing_v
-        rows.append(Row(corner, mode, "output limit", linear_end, model.last_v,
-                        model.last_v - linear_end, "V", "at or under the linear end",
-                        model.last_v <= linear_end))
+        if model.last_move_v > FLAT_V:
+            rows.append(Row(corner, mode, "output limit", linear_end, math.nan, math.nan, "V",
+                            f"not reached, {model.last_move_v * 1e3:.1f} mV in the last "
+                            f"{FLAT_S * 1e6:g} us", False))
+        else:
+            rows.append(Row(corner, mode, "output limit", linear_end, model.last_v,
+                            model.last_v - linear_end, "V", "at or under the linear end",
+                            model.last_v <= linear_end))
     return rows
 
 
@@ -124,8 +144,14 @@ def compare(transistor: dict[tuple[str, str], Trace],
         except MeasureError as error:
             raise MeasureError(f"transistor ramp at {corner}, {MODES[mode]} mode: "
                                f"{error}") from None
+        # the model's slope is taken over the transistor's window, so that a model that falls
+        # short of 1.5 V is still judged
         try:
-            modelled = figures(model[key])
+            modelled = figures(model[key], (measured.start_s, measured.end_s))
+            if abs(modelled.release_s - measured.release_s) > RELEASE_S:
+                raise MeasureError(f"released at {modelled.release_s * 1e6:.3f} us, where the "
+                                   f"transistor ramp is released at "
+                                   f"{measured.release_s * 1e6:.3f} us")
         except MeasureError as error:
             raise MeasureError(f"model ramp at {corner}, {MODES[mode]} mode: {error}") from None
         try:
@@ -143,12 +169,16 @@ def worst(rows: list[Row], figure: str) -> Row:
 
 
 def error_text(row: Row) -> str:
+    if math.isnan(row.error):
+        return "none"
     if row.figure == "slope":
         return f"{row.error * 100:+.2f} %"
     return f"{row.error * 1e3:+.1f} mV"
 
 
 def value_text(row: Row, value: float) -> str:
+    if math.isnan(value):
+        return "none"
     if row.figure == "slope":
         return f"{value * 1e-6 * 1e3:.4f} mV/us"
     return f"{value:.4f} V"
