@@ -826,3 +826,261 @@ The extracted ``hold`` carries 0.40 fF to ``rst``. By hand, with about 27 fF on 
 about 50 mV until the opposite edge brings it back, so a row must not be read while its ``rst``
 is asserted. The ``readout`` bench keeps ``rst`` low from the release until the end of both
 reads, and does not exercise this case.
+
+Behavioural model
+-----------------
+
+``models/ctia_integrator.va`` describes the pixel as an integrator, for simulations of the column
+or the array in which the transistor-level pixel would be too slow. It is a view and not the
+pixel, and no sign-off row judges it. OpenVAF compiles it into
+``build/models/ctia_integrator.osdi``, which ngspice loads with ``osdi`` in ``.spiceinit``, and
+an instance's name must begin with N. ``make views`` builds the compiled model and its
+parameters.
+
+While ``rst`` is asserted, ``in`` and ``out`` are joined through 1 kOhm and ``out`` settles at the
+reset level. Otherwise ``out`` is the reset level plus the gain times the difference of the reset
+level and ``in``, and the selected feedback capacitance lies between ``in`` and ``out``. The
+current drawn out of ``in`` therefore ramps ``out`` upward at I / (CF + (CF + Cdet) / A) for a
+detector Cdet on ``in``. ``gsel`` high selects 110 fF mode (CF1 and CF2) and low selects 10 fF
+mode (CF1 alone), as in the pixel. When ``rst`` is released, MR's charge is drawn out of ``in``,
+and the loop steps ``out`` up by that charge over the feedback capacitance. ``out`` is limited,
+with a knee of about 10 mV, between ``vss`` and the output limit.
+
+The controls switch at half the supply. The reset switch is the exception: it opens as ``rst``
+falls through 0.6 of the supply, and the charge is drawn out around 0.4 of it, so that none of the
+charge returns through the switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - ``in``
+     - detector node
+   * - ``out``
+     - integrator output, the pixel's internal ``out``
+   * - ``rst``
+     - reset, asserted high
+   * - ``gsel``
+     - 110 fF mode when high
+   * - ``vdd``, ``vss``
+     - supply; the controls are judged against it and ``out`` is limited above ``vss``
+
+``make model`` writes the parameters into ``build/models/ctia_integrator.lib``, one ``.lib``
+section for each corner of the sign-off, each with a card ``ctia`` of the module
+``ctia_integrator``. ``make refresh`` copies it to ``models/ctia_integrator.lib``, and the
+sign-off holds the two equal. None of the parameters is read from the ramps that the model is
+compared with.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - ``cf_low``
+     - CF1 by the kit's ca (W + dw) (L + dw) at the corner's cap setting and the drawn size that
+       Magic extracts (2.09 um), plus the coupling of ``in`` to ``out`` and to ``gain_node``
+       (see "Capacitance after extraction")
+   * - ``cf_high``
+     - CF1 and CF2 (6.92 um) in the same way, plus the coupling of ``in`` and ``gain_node`` to
+       ``out``
+   * - ``gain``
+     - the sizer's predicted open-loop gain
+   * - ``reset_level``
+     - the sizer's predicted reset level
+   * - ``out_limit``
+     - the sizer's predicted highest ``out`` (``out_max_v``)
+   * - ``pedestal_charge``
+     - MR's charge that stays on ``in``, by hand (see below)
+
+The extraction is that of ``signoff extract signoff/pixel.toml pixel``, which ``make model`` runs
+on the layout that the sign-off configuration names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``cf_low`` (fF)
+     - ``cf_high`` (fF)
+     - ``gain`` (dB)
+     - ``reset_level`` (V)
+     - ``out_limit`` (V)
+     - ``pedestal_charge`` (fC)
+   * - tt
+     - 11.353
+     - 117.222
+     - 82.50
+     - 0.446
+     - 2.852
+     - 1.807
+   * - ss_hot
+     - 13.476
+     - 133.858
+     - 82.78
+     - 0.358
+     - 2.791
+     - 1.806
+   * - ff_cold
+     - 9.508
+     - 102.005
+     - 82.80
+     - 0.556
+     - 2.925
+     - 1.789
+
+Release step by hand
+~~~~~~~~~~~~~~~~~~~~
+
+When ``rst`` falls, MR's channel charge and the charge on its gate overlaps leave through its
+source and drain. While MR still conducts, ``in`` and ``out`` are one node, which the amplifier
+cannot hold during the 10 ns edge, so the charge divides between them as their capacitance to
+ground. Once the gate is below the threshold, only the overlap on the side of ``in`` and the wiring
+from ``rst`` to ``in`` still reach ``in``. The loop then brings ``in`` back to its level, and the
+charge that stayed on ``in`` moves ``out`` by that charge over the feedback capacitance::
+
+    Q = k (Cox W Lc + 2 Cov) (VDD - Vr - VT) + Cov (Vr + VT) + Crst VDD
+
+    k = (Cdet + Cin) / (Cdet + Cin + Cout)
+
+MR is 0.42 um wide and 0.5 um long, and its capacitive length Lc is 0.5 um less twice the kit's dlc
+(66 nm), 0.368 um. Cox follows the kit's thick oxide (11.6 nm at tt, 12.1 nm at ss and 11.1 nm at
+ff). Cov is W times the sum of the kit's cgso and cgsl, 0.135 fF at tt, scaled with the oxide. VT
+is read from the project's nfet_g5v0d10v5 table at L 0.5 um and VDS 0.1 V, interpolated at a VSB of
+the reset level Vr. Cdet is the intent's 100 fF, Cin and Cout are the wiring of ``in`` and ``out``
+to ``vss`` (7.30 fF and 5.55 fF), which gives k = 0.951, and Crst is the wiring of ``rst`` to
+``in`` (0.089 fF). The devices' own capacitances on ``in`` and ``out`` are left out. In 110 fF mode
+``gain_node`` sits on ``in``, and its 0.11 fF to ``rst``, which would add 3 mV, is left out too.
+
+The step in the table is Q over the mode's feedback capacitance. The measured step is the line
+fitted to ``out`` over the ramp window, taken back to the release, less the reset level, as
+``check-model`` prints it for the extracted pixel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VT (V)
+     - Channel (fC)
+     - Overlap (fC)
+     - Wiring (fC)
+     - Q (fC)
+     - Step, 10 fF (mV)
+     - Measured (mV)
+     - Step, 110 fF (mV)
+     - Measured (mV)
+   * - tt
+     - 0.943
+     - 0.879
+     - 0.701
+     - 0.295
+     - 1.807
+     - 159.1
+     - 159.4
+     - 15.4
+     - 15.0
+   * - ss_hot
+     - 0.915
+     - 0.894
+     - 0.687
+     - 0.295
+     - 1.806
+     - 134.0
+     - 128.3
+     - 13.5
+     - 11.8
+   * - ff_cold
+     - 0.980
+     - 0.848
+     - 0.712
+     - 0.295
+     - 1.789
+     - 188.2
+     - 195.5
+     - 17.5
+     - 18.4
+
+Comparison with the pixel
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make check-model`` runs the ``ramp`` bench, as rendered, on a ``pixel`` subcircuit with the
+pixel's 14 ports that holds only the model, at tt, ss_hot and ff_cold, each in a run folder of
+its own under ``build/runs/model``. It compares each corner's ramps with those of the sign-off
+in ``build/signoff/pixel/spec/ramp``, prints every figure and fails on any miss, which it names.
+``make test`` runs it after the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Limit
+   * - reset level
+     - ``out`` 1 us before the release, while ``rst`` is asserted
+     - within 20 mV
+   * - slope
+     - least-squares slope of ``out`` over the transistor ramp's window, from t0 to where it has
+       risen 1.5 V from its level at t0
+     - within 2 %
+   * - output limit
+     - the model's ``out`` at the end of its 110 fF ramp, which must have moved less than 1 mV
+       over the last 10 us, against the transistor ramp's linear end, its 110 fF level at t0
+       plus ``swing_v``
+     - at or under the linear end
+   * - level at t0, release step
+     - ``out`` at t0, and the step defined above
+     - none
+
+The figures below come from ``make check-model`` at the commit that added the model, against the
+ramps of the sign-off run in "Results after extraction".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - Reset level (mV)
+     - Slope
+     - Level at t0 (mV)
+     - Model's limit, linear end (V)
+   * - tt
+     - 110 fF
+     - +6.7
+     - +0.02 %
+     - +7.9
+     - 2.852, 3.228
+   * - tt
+     - 10 fF
+     - -4.1
+     - -0.13 %
+     - +21.0
+     -
+   * - ss_hot
+     - 110 fF
+     - +8.6
+     - -0.01 %
+     - +12.2
+     - 2.791, 2.906
+   * - ss_hot
+     - 10 fF
+     - -4.0
+     - -0.24 %
+     - +29.4
+     -
+   * - ff_cold
+     - 110 fF
+     - +4.4
+     - +0.03 %
+     - +3.7
+     - 2.925, 3.237
+   * - ff_cold
+     - 10 fF
+     - -4.3
+     - -0.12 %
+     - +11.5
+     -
+
+Every figure is met. The pixel resets 9 mV to 13 mV higher in 10 fF mode than in 110 fF mode,
+and the model's single reset level lies between the two. The model's ``out`` follows its input at
+once, while the extracted 10 fF ramp is still settling at t0 (see "Results after extraction"), so
+the model starts the window up to 29 mV higher. The sizer's ``out_max_v`` lies 0.12 V to 0.38 V
+under the pixel's linear end, so the model limits early and never late.
