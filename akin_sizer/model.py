@@ -1,3 +1,4 @@
+import bisect
 import math
 import re
 from dataclasses import dataclass
@@ -82,11 +83,10 @@ def threshold_v(path: Path, length_um: float, source_body_v: float) -> float:
     if not bodies[0] <= source_body_v <= bodies[-1]:
         raise ModelError(f"{path}: VSB {source_body_v:.3f} V is outside the sweep, "
                          f"{bodies[0]:g} V to {bodies[-1]:g} V")
-    for low, high in zip(bodies, bodies[1:]):
-        if low <= source_body_v <= high:
-            share = (source_body_v - low) / (high - low)
-            return found[low] + share * (found[high] - found[low])
-    raise AssertionError("unreachable")
+    index = min(max(bisect.bisect_right(bodies, source_body_v), 1), len(bodies) - 1)
+    low, high = bodies[index - 1], bodies[index]
+    share = (source_body_v - low) / (high - low)
+    return found[low] + share * (found[high] - found[low])
 
 
 def pedestal(width_um: float, length_um: float, oxide: float, threshold: float, supply: float,
@@ -144,7 +144,8 @@ def build(sizes_path: Path, pixel: Path, extracted_path: Path, kit: Path, tables
         raise ModelError(str(error)) from None
 
     predictions = data.get("corners")
-    detector_ff = data.get("intent", {}).get("detector_ff")
+    intent = data.get("intent")
+    detector_ff = intent.get("detector_ff") if isinstance(intent, dict) else None
     if not isinstance(predictions, dict):
         raise ModelError(f"{sizes_path}: no corners")
     if not isinstance(detector_ff, (int, float)) or detector_ff <= 0:

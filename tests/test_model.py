@@ -71,6 +71,25 @@ def test_a_garbled_value_fails(cases: Path):
         read_library(cases / "model_garbled.lib")
 
 
+def test_a_corner_without_a_section_fails(repo: Path, tmp_path: Path):
+    text = (repo / "models/ctia_integrator.lib").read_text()
+    library = tmp_path / "tt_only.lib"
+    library.write_text(text[:text.index(".endl tt")] + ".endl tt\n")
+    osdi = tmp_path / "ctia_integrator.osdi"
+    osdi.write_bytes(b"")
+    corners = read_corners(repo / "signoff/pixel.limits.toml")
+    with pytest.raises(ModelError, match="tt_only.lib has no section ss_hot, ff_cold"):
+        model_check.simulate(library, osdi, repo / "templates/ramp.sp.j2",
+                             repo / "build/netlist/pixel.spice", corners, tmp_path / "runs")
+
+
+def test_a_missing_compiled_model_fails(repo: Path, tmp_path: Path):
+    with pytest.raises(ModelError, match="no compiled model .*absent.osdi"):
+        model_check.simulate(repo / "models/ctia_integrator.lib", tmp_path / "absent.osdi",
+                             repo / "templates/ramp.sp.j2", repo / "build/netlist/pixel.spice",
+                             [], tmp_path / "runs")
+
+
 # comparison on synthetic ramps
 
 def test_an_equal_model_passes():
