@@ -16,7 +16,7 @@ EXTRACTED = Path("build/models/extracted/pixel.spice")
 MODULE = "ctia_integrator"
 MODEL = "ctia"
 
-# parameter, unit and the digits written
+# the card's parameters and their units
 PARAMETERS = {"cf_low": "F", "cf_high": "F", "gain": "V/V", "reset_level": "V",
               "out_limit": "V", "pedestal_charge": "C"}
 

@@ -12,9 +12,9 @@ module ctia_integrator(in, out, rst, gsel, vdd, vss);
     parameter real pedestal_charge = 0 from [0:inf);
     parameter real reset_conductance = 1m from (0:inf);
     parameter real edge_width = 20m from (0:inf);
-    parameter real soft = 10m from (0:inf);
+    parameter real knee = 10m from (0:inf);
 
-    real threshold, closed, released, high, feedback, target, shortfall, clipped;
+    real threshold, closed, released, high, feedback, target, excess, clipped;
 
     analog function real softplus;
         input x;
@@ -42,8 +42,8 @@ module ctia_integrator(in, out, rst, gsel, vdd, vss);
 
         // output limits
         target = reset_level + gain * (reset_level - V(in, vss));
-        shortfall = soft * softplus((target - out_limit) / soft);
-        clipped = soft * softplus((target - shortfall) / soft);
+        excess = knee * softplus((target - out_limit) / knee);
+        clipped = knee * softplus((target - excess) / knee);
         V(out, vss) <+ clipped;
     end
 endmodule
