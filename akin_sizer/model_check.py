@@ -15,6 +15,7 @@ RUNS = Path("build/runs/model")
 TRANSISTOR = Path("build/signoff/pixel/spec/ramp")
 OSDI = Path("build/models/ctia_integrator.osdi")
 MODES = {"high": "110 fF", "low": "10 fF"}
+SETTLE = {mode.name: mode.settle_s for mode in measure.MODES}
 RESET_V = 20e-3
 SLOPE = 0.02
 BEFORE_RELEASE_S = 1e-6
@@ -61,7 +62,7 @@ def ramp_file(folder: Path, mode: str) -> Path:
 
 
 def figures(trace: Trace, window: tuple[float, float] | None = None,
-            with_swing: bool = False) -> Figures:
+            with_swing: bool = False, settle: float = measure.SETTLE_S) -> Figures:
     """The reset level 1 us before the release, the level at t0, the least-squares slope over
     the window (by default the measure module's, from t0 to 1.5 V above its level), the fitted
     line's step over the reset level at the release, the last level and its movement over the
@@ -77,7 +78,7 @@ def figures(trace: Trace, window: tuple[float, float] | None = None,
     reset = measure.interpolate(trace.time, trace.out, before)
 
     if window is None:
-        start = measure.start_time(trace)
+        start = measure.start_time(trace, settle)
         window = start, measure.window_end(trace.time, trace.out, start)
     start, end = window
     if end > trace.time[-1]:
@@ -140,7 +141,7 @@ def compare(transistor: dict[tuple[str, str], Trace],
         if key not in model:
             raise MeasureError(f"no model ramp at {corner} in {MODES[mode]} mode")
         try:
-            measured = figures(trace, with_swing=mode == "high")
+            measured = figures(trace, with_swing=mode == "high", settle=SETTLE[mode])
         except MeasureError as error:
             raise MeasureError(f"transistor ramp at {corner}, {MODES[mode]} mode: "
                                f"{error}") from None

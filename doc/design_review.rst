@@ -242,9 +242,12 @@ when they were reported.
      - ``make test`` runs every own check on the clean build (``make check``) and fails if it
        fails. The sign-off's fault check counts a catch only when the clean copy passes the same
        command.
-     - ``make check`` runs the ring check on the clean ``ctia_amp`` layout in every CI run. The
-       prediction, power and Verilog-A checks are not built yet, and their pending rows carry
-       the same rule.
+     - ``make test`` runs ``make check`` on the clean build in every CI run: the ring check on
+       ``ctia_amp`` and on the pixel, the hvntm.3 and capm.10 checks on every built layout, the
+       prediction check and the settling table. After the sign-off it runs ``make check-model``
+       (the Verilog-A model against the extracted ramps, see R28) and ``make datasheet`` (see
+       R31), and fails if either fails. The power check is not built yet, and its pending row
+       ``proof:power:tile_4x4`` carries the same rule.
    * - S3
      - The planted short-cascode fault is followed by the sizer's search, which lengthens M1 until
        the gain target is met again, so the gain row can never catch it.
@@ -416,8 +419,6 @@ Findings of the review of the reset, readout and noise work orders
 Findings of the review of the repair, pixel layout, views and tile work orders
 ------------------------------------------------------------------------------
 
-R28 and R31 concern the pixel's views and are entered with them.
-
 .. list-table::
    :header-rows: 1
    :widths: 5 35 12 28 20
@@ -447,6 +448,27 @@ R28 and R31 concern the pixel's views and are entered with them.
        ``hold_over_supply_cold`` print the highest ``hold`` less the supply during the reads
        (-103, -44 and -160 mV at -40 C and 3.0 V after extraction, +28, +66 and -5 mV on the
        schematic), and goals record them.
+   * - R28
+     - The Verilog-A ramp held against a healthy pixel fails. The sizer's headroom bound is not
+       the output clip (0.31 V off at tt and ff_cold), the 10 fF ramp starts 114 mV to 184 mV
+       above the reset level because MR's charge lands on CF1, and one capacitance set misses
+       the slope by 15 % to 21 % at the cap corners.
+     - blocks sign-off
+     - One parameter set per corner from the kit's corner ca and dw plus the extracted plate
+       coupling. The reset level is compared while ``rst`` is asserted, the release pedestal is
+       in the model, the 10 fF ramp is compared from its level at t0 and the output limit is
+       one-sided. No parameter comes from the ramp it is compared with.
+     - ``make check-model``, run by ``make test`` after the sign-off in every CI run, holds the
+       model's ramp against the sign-off's extracted ramps at tt, ss_hot and ff_cold: reset
+       level within 20 mV (worst +8.6 mV at ss_hot, 110 fF mode), slope within 2 % (worst
+       +0.09 %), model limit at or under the linear end (0.29 V to 0.38 V under). The library
+       ``build/models/ctia_integrator.lib`` is written by ``python -m akin_sizer.cli model`` from
+       the kit's MIM parameters at each corner's cap setting, the drawn sizes and plate coupling
+       of ``signoff extract``, the sizer's gain, reset level and ``out_max_v``, and MR's charge by
+       hand ("CTIA pixel", section "Behavioural model"). ``tests/test_model.py`` fails a missing
+       and a garbled parameter, a doubled capacitance and a swapped mode (on synthetic ramps and
+       on the model at tt), and checks the model's slope and reset level at tt against a hand
+       calculation.
    * - R29
      - The faults ``doubled_mirror_ratio`` and ``short_cascode`` rebuild the core at another size,
        so a pixel drawn from a fixed table around a fixed core loses its pins and is judged
@@ -479,3 +501,15 @@ R28 and R31 concern the pixel's views and are entered with them.
        own ring, pixel-level tap, li1 and met1 shapes that bridge a gap, rotated and mirrored
        placements, and a missing or unplaced subcell, which fails. The sign-off's fault
        ``guard_ring_gap`` is caught.
+   * - R31
+     - A datasheet stale-check at 1 % fails on another machine with the design unchanged,
+       because some figures sit at the solver's resolution (servo shift 2e-5 dB, INL 0.0017 %
+       at ff_cold with 6 % sample scatter).
+     - blocks sign-off
+     - A figure may differ by the larger of 1 % of itself and 1 % of its row's limit.
+     - ``make datasheet``, run by ``make test`` after the sign-off in every CI run, writes
+       ``build/doc/datasheet.rst`` from that run and compares it with the committed
+       ``doc/datasheet.rst`` by ``python -m akin_sizer.cli compare``, with that tolerance.
+       ``tests/test_datasheet.py`` holds a figure just inside and just past it, a tiny INL that
+       moves by more than 1 % of itself within 1 % of its limit, a changed text cell, unequal
+       figures in both orders and the ignored run line.

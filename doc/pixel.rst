@@ -482,6 +482,105 @@ solver's resolution. Every other cell and line must be equal, except the line th
 
 .. list-table::
    :header-rows: 1
+
+   * - Binding or own row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Least margin
+     - Schematic (tt, ss_hot, ff_cold)
+   * - ``amp_current`` (nA)
+     - at most 20
+     - 9.55
+     - 9.67
+     - 9.35
+     - 10.33 at ss_hot
+     - 9.55, 9.67, 9.36
+   * - ``gain`` (dB)
+     - at least 60
+     - 82.62
+     - 82.41
+     - 82.82
+     - 22.41 at ss_hot
+     - 82.63, 82.42, 82.83
+   * - ``swing`` (V)
+     - at least 1.5
+     - 2.704
+     - 2.659
+     - 2.586
+     - 1.086 at ff_cold
+     - 2.702, 2.797, 2.580
+   * - ``inl`` (%)
+     - at most 1
+     - 0.050
+     - 0.126
+     - 0.019
+     - 0.874 at ss_hot
+     - 0.011, 0.060, 0.002
+   * - ``detector_move`` (mV)
+     - at most 10
+     - 0.38
+     - 1.08
+     - 0.13
+     - 8.92 at ss_hot
+     - 0.12, 0.52, 0.12
+   * - ``reset_settle`` (us)
+     - at most 20
+     - 11.68
+     - 12.31
+     - 10.72
+     - 7.69 at ss_hot
+     - 6.96, 5.65, 8.63
+   * - ``core_gain`` (dB)
+     - at least 60
+     - 82.65
+     - 82.46
+     - 82.84
+     - 22.46 at ss_hot
+     - 82.65, 82.46, 82.84
+   * - ``core_current`` (nA)
+     - at most 20
+     - 9.55
+     - 9.67
+     - 9.35
+     - 10.33 at ss_hot
+     - 9.55, 9.67, 9.36
+   * - ``core_servo_shift`` (dB)
+     - at most 0.1
+     - 1.9e-05
+     - 4.5e-05
+     - 3.8e-05
+     - 0.09996 at ss_hot
+     - 2.6e-05, 4.2e-05, 2.5e-05
+   * - ``col_low_v`` (V)
+     - at least 0.2
+     - 0.290
+     - 0.224
+     - 0.363
+     - 0.024 at ss_hot
+     - 0.376, 0.300, 0.465
+   * - ``col_span_v`` (V)
+     - at least 1.05
+     - 1.331
+     - 1.299
+     - 1.360
+     - 0.249 at ss_hot
+     - 1.355, 1.321, 1.393
+   * - ``col_low_cold_v`` (V), -40 C and 3.0 V
+     - at least 0.2
+     - 0.349
+     - 0.349
+     - 0.351
+     - 0.149 at ss_hot
+     - 0.442, 0.427, 0.457
+   * - ``col_span_cold_v`` (V), -40 C and 3.0 V
+     - at least 1.05
+     - 1.341
+     - 1.325
+     - 1.358
+     - 0.275 at ss_hot
+     - 1.363, 1.342, 1.388
    * - ``area`` (um2)
      - at most 900
      - 797.72
@@ -525,16 +624,16 @@ solver's resolution. Every other cell and line must be equal, except the line th
      - 9.55, 9.67, 9.36
    * - ``capacity_low`` (ke-)
      - 99 to 121
-     - 0.60
-     - 0.69
-     - 0.54
-     - 143.1, 180.5, 111.1
+     - 148.4
+     - 186.1
+     - 115.8
+     - 128.6, 165.8, 96.7
    * - ``capacity_high`` (ke-)
      - 1107 to 1353
      - 1979
-     - 2076
+     - 2221
      - 1647
-     - 1855, 2069, 1526
+     - 1855, 2210, 1526
    * - ``detector_bias_sigma`` (mV)
      - at most 5
      - 5.69
@@ -555,11 +654,11 @@ Extraction puts 18.7 fF of wiring on ``out`` (6.1 fF of it to ``gain_node`` and 
 ``in``) where the schematic had none, and gives the junctions of every device their drawn areas.
 The loop slows down. The output noise falls from 2.43 mV to 1.56 mV rms at tt, which puts the
 loop's noise bandwidth at 0.41 of the schematic's, and the reset settles later (``reset_settle``
-up by 2.1 us to 6.7 us). The 10 fF ramp is
-still bending 5 us after the release, where its window starts (t0): ``in`` moves by about 2 mV
-over the next 10 us, so the 1 % chord from t0 holds for a few millivolts of ``out`` alone and
-``capacity_low`` reads under 1 ke-. The capacitance of either mode, fitted over the whole 1.5 V
-window, is not affected (see "Capacitance after extraction").
+up by 2.1 us to 6.7 us). The 10 fF ramp is still bending 5 us after the release, where ``in``
+moves by about 2 mV over the next 10 us, and a window starting there held the 1 % chord for a few
+millivolts of ``out`` alone, so that ``capacity_low`` read under 1 ke-. Its window therefore starts
+20 us after the release (see "Testbenches"), where the ramp is straight, and the 10 fF swing is
+1.95 V to 2.21 V.
 
 ``hold`` carries 5.3 fF of wiring, 1.2 fF of it to ``vhb``, and the rest shares the 0.8 V lift
 with CH, so each ``hold`` rises by less. The dark column falls by 76 mV to 106 mV, and
@@ -569,9 +668,12 @@ least 44 mV under the 3.0 V supply at -40 C. The reset case B's fitted line move
 the schematic), inside the budget of 2 mV, now that MR's and MG's junctions on ``in`` carry their
 drawn areas.
 
-The pixel's linear swing in 110 fF mode is at least 2.48 V, larger than the reference design's, so
-``capacity_high``, which holds the reference design's 1.23 Me- within 10 %, is missed from above.
-At the cap corners the MIM capacitance itself moves by 15 % to 21 %, beyond the row's 10 %.
+The pixel's linear swing is at least 2.59 V in 110 fF mode and 1.95 V in 10 fF mode, larger than
+the reference design's, so ``capacity_high`` and ``capacity_low``, which hold the reference
+design's 1.23 Me- and 0.11 Me- within 10 %, are missed from above (``capacity_low`` is met at
+ff_cold alone). At the cap corners the MIM capacitance itself moves by 15 % to 21 %, beyond the
+rows' 10 %. With the stop time of 212 us that the ramp had before the 10 fF window moved, the
+110 fF ramp at ss_hot ended before its linear end and ``swing`` read 2.48 V there.
 
 The open-loop gain lies within 0.4 dB of the sizer's prediction at every corner, and the current
 3 % to 7 % below the design value of 10 nA (10 diode units), as M4 loses current to its low drain
@@ -1032,7 +1134,7 @@ fitted to ``out`` over the ramp window, taken back to the release, less the rese
      - 0.295
      - 1.807
      - 159.1
-     - 159.4
+     - 161.9
      - 15.4
      - 15.0
    * - ss_hot
@@ -1042,7 +1144,7 @@ fitted to ``out`` over the ramp window, taken back to the release, less the rese
      - 0.295
      - 1.806
      - 134.0
-     - 128.3
+     - 130.8
      - 13.5
      - 11.8
    * - ff_cold
@@ -1052,7 +1154,7 @@ fitted to ``out`` over the ramp window, taken back to the release, less the rese
      - 0.295
      - 1.789
      - 188.2
-     - 195.5
+     - 197.8
      - 17.5
      - 18.4
 
@@ -1087,8 +1189,8 @@ in ``build/signoff/pixel/spec/ramp``, prints every figure and fails on any miss,
      - ``out`` at t0, and the step defined above
      - none
 
-The figures below come from ``make check-model`` at the commit that added the model, against the
-ramps of the sign-off run in "Results after extraction".
+The figures below come from ``make check-model`` against the ramps of the sign-off run in
+"Results after extraction", with the 10 fF window from 20 us after the release.
 
 .. list-table::
    :header-rows: 1
@@ -1108,20 +1210,20 @@ ramps of the sign-off run in "Results after extraction".
    * - tt
      - 10 fF
      - -4.1
-     - -0.13 %
-     - +21.0
+     - +0.09 %
+     - -6.8
      -
    * - ss_hot
      - 110 fF
      - +8.6
      - -0.01 %
      - +12.2
-     - 2.791, 2.906
+     - 2.791, 3.080
    * - ss_hot
      - 10 fF
      - -4.0
-     - -0.24 %
-     - +29.4
+     - -0.01 %
+     - -0.8
      -
    * - ff_cold
      - 110 fF
@@ -1132,12 +1234,12 @@ ramps of the sign-off run in "Results after extraction".
    * - ff_cold
      - 10 fF
      - -4.3
-     - -0.12 %
-     - +11.5
+     - +0.09 %
+     - -14.1
      -
 
 Every figure is met. The pixel resets 9 mV to 13 mV higher in 10 fF mode than in 110 fF mode,
-and the model's single reset level lies between the two. The model's ``out`` follows its input at
-once, while the extracted 10 fF ramp is still settling at t0 (see "Results after extraction"), so
-the model starts the window up to 29 mV higher. The sizer's ``out_max_v`` lies 0.12 V to 0.38 V
-under the pixel's linear end, so the model limits early and never late.
+and the model's single reset level lies between the two. The level at t0 differs by the error of
+the hand release step (-9.8 mV to +3.2 mV in 10 fF mode) and of the reset level. The sizer's
+``out_max_v`` lies 0.29 V to 0.38 V under the pixel's linear end, so the model limits early and
+never late.

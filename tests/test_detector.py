@@ -72,7 +72,7 @@ def test_100_ff_decks_are_those_of_the_literal_templates(repo, pixel, with_detec
 def test_100_ff_timing_is_that_of_the_drawn_capacitors(repo, pixel):
     # the finite-gain term moves no stop time of the 100 fF build past its rounding
     benches = timing(pixel, kit_root(), read_sizes(repo / "build/sizes/pixel.json"))
-    assert benches["ramp"]["stop_us"] == 212
+    assert benches["ramp"]["stop_us"] == 227
     assert (benches["reset"]["find_us"], benches["reset"]["stop_us"]) == (177, 1255)
     assert benches["readout"]["find_us"] == 169
 
@@ -89,8 +89,8 @@ def test_detector_reaches_the_stop_times_through_the_lowest_gain(repo, pixel, ed
     charged = {mode: 1.25 * high[mode] * (1 + 1 / gain) + 20000 / gain for mode in high}
 
     ramp = benches["ramp"]
-    assert ramp["stop_us"] == round(10 + 2.0 * charged["low"] / ramp["current_low_na"])
-    assert ramp["stop_us"] >= 205
+    assert ramp["stop_us"] == round(25 + 2.0 * charged["low"] / ramp["current_low_na"])
+    assert ramp["stop_us"] >= 220
     assert benches["reset"]["find_us"] == round(25 + 1.5 * charged["low"]
                                                 / ramp["current_low_na"])
     assert benches["readout"]["find_us"] == round(25 + 1.5 * charged["high"]
@@ -113,7 +113,7 @@ def test_lowest_gain_sets_the_stop_time(repo, pixel, edited_sizes):
     high = feedback_ff(pixel, kit_root(), "high")
     current = timing(pixel, kit_root(), sizes)["ramp"]["current_low_na"]
     charged = 1.25 * high["low"] * (1 + 1e-3) + 20000 * 1e-3
-    assert timing(pixel, kit_root(), sizes)["ramp"]["stop_us"] == round(10 + 2 * charged / current)
+    assert timing(pixel, kit_root(), sizes)["ramp"]["stop_us"] == round(25 + 2 * charged / current)
 
 
 # missing or garbled detector and gain

@@ -135,7 +135,9 @@ def test_a_doubled_capacitance_fails():
 
 
 def test_a_swapped_mode_fails():
-    transistor = {("tt", "high"): ramp(slope=15e3), ("tt", "low"): ramp(slope=150e3)}
+    # the 10 fF ramp at twice the slope, so that it is still short of the limit 20 us after the
+    # release, where its window starts
+    transistor = {("tt", "high"): ramp(slope=15e3), ("tt", "low"): ramp(slope=30e3)}
     model = {("tt", "high"): transistor["tt", "low"], ("tt", "low"): transistor["tt", "high"]}
     assert verdicts(compare(transistor, model), "slope") == [False, False]
 

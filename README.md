@@ -7,10 +7,11 @@ designs through schematic, layout and sign-off. The first design is a CTIA pixel
 with the fitted slope factor, the sizer with its prediction check and the amplifier core `ctia_amp`,
 whose schematic, testbench and layout are generated from the sizes, are built now, and so is the
 pixel's schematic and layout with its open-loop, ramp, reset, readout and noise testbenches,
-which the sign-off runs on the extracted pixel. Each is described in `doc/` ("Device tables and
-the slope factor", "Sizer", "Amplifier core ctia_amp", "CTIA pixel"). The pixel's views, the
-column buffer and the bias DAC follow,
-and `signoff/pending` lists every part and specification row that is not built or not met yet.
+which the sign-off runs on the extracted pixel, and the pixel's views: its abstract, a Verilog-A
+integrator model and a datasheet. Each is described in `doc/` ("Device tables and the slope
+factor", "Sizer", "Amplifier core ctia_amp", "CTIA pixel", "CTIA pixel datasheet"). The column
+buffer and the bias DAC follow, and `signoff/pending` lists every part and specification row that
+is not built or not met yet.
 
 ## Prerequisites
 
@@ -19,6 +20,7 @@ These must be on PATH, as they are on the project's build machines:
 | tool | used for |
 |---|---|
 | ngspice | every simulation |
+| OpenVAF (`openvaf`) | the Verilog-A integrator model, compiled for ngspice |
 | xschem | netlists from the schematics |
 | Magic | device generators, DRC and extraction inside the sign-off |
 | netgen | LVS inside the sign-off |
@@ -28,7 +30,8 @@ These must be on PATH, as they are on the project's build machines:
 | tcllib | the JSON reader with which Magic reads the sizes (`.ci/run` installs the Debian package) |
 
 The sky130A kit must be installed in `$PDK_ROOT` (default `/opt/pdk`). Python packages
-(KLayout's module, Jinja2 and pytest) are installed from PyPI into `build/venv` by the Makefile.
+(KLayout's module, Jinja2, matplotlib and pytest) are installed from PyPI into `build/venv` by the
+Makefile.
 
 `signoff run signoff/pixel.toml` judges what the build produced. Its last line is the verdict, and
 only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in
@@ -39,7 +42,8 @@ only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that 
 On a fresh machine, either command does all of the set-up:
 
     make signoff    # build the views and run the sign-off once
-    make test       # unit tests and the project's own checks, then the sign-off once
+    make test       # unit tests and the project's own checks, then the sign-off once, the
+                    # model against its ramps and the datasheet against the committed one
 
 Narrower targets remake one step and never start the sign-off:
 
@@ -52,11 +56,15 @@ Narrower targets remake one step and never start the sign-off:
 | `make benches` | `build/benches/*.sp` from `templates/*.sp.j2`, the sizes and the pixel's capacitors |
 | `make layout` | device cells in `build/devices/` (the amplifier's from the sizes, the pixel's from `build/netlist/pixel.spice`), `build/gds/ctia_amp.gds`, `build/gds/pixel.gds` around it from the floorplan `layout/pixel.toml`, and the pixel's abstract `build/lef/pixel.lef` from that GDS |
 | `make check` | the guard-ring continuity check on `ctia_amp` and on the pixel, the hvntm.3 and capm.10 checks on the built layouts, the prediction check of the built sizes against ngspice at every corner, and a table of the reset bench's cases at every corner beside the sizer's settling time |
-| `make refresh` | copies `build/tables/` over the committed `tables/`, the generated schematic and symbol over `xschem/`, and the abstract over `lef/pixel.lef`; no other target writes them |
+| `make model` | the compiled integrator model `build/models/ctia_integrator.osdi` and its parameters per corner `build/models/ctia_integrator.lib`, from the extracted pixel, the kit and the sizes |
+| `make check-model` | the model on the ramp testbench at every corner against the last sign-off run's transistor-level ramps |
+| `make datasheet` | `build/doc/datasheet.rst` and its plots from the last sign-off run, compared with the committed `doc/datasheet.rst` |
+| `make refresh` | copies `build/tables/` over the committed `tables/`, the generated schematic and symbol over `xschem/`, the abstract over `lef/pixel.lef` and the model's parameters over `models/`, and writes `doc/datasheet.rst` from the last sign-off run; no other target writes them |
 
-The sign-off compares the committed schematic, symbol and abstract with the ones just built, so a
-change of the design intent or the layout must be followed by `make refresh` and a commit of
-`xschem/` and `lef/`.
+The sign-off compares the committed schematic, symbol, abstract and model parameters with the ones
+just built, and `make test` compares the committed datasheet with one written from its own sign-off
+run, so a change of the design intent or the layout must be followed by a sign-off run, `make
+refresh` and a commit of `xschem/`, `lef/`, `models/` and `doc/datasheet*`.
 
 The steps can also be run alone from the project's root, for example
 `build/venv/bin/python -m akin_sizer.cli sweep --workers 2` (tables into `tables/`),
@@ -78,6 +86,7 @@ CI runs `.ci/run`, which installs what it needs, calls `make test` and prints `s
 | `xschem/` | schematics and symbols; `ctia_amp` is generated and refreshed by `make refresh`, `pixel` is drawn |
 | `layout/` | Magic Tcl that draws the devices and writes the abstract, and the pixel's floorplan |
 | `lef/` | the pixel's abstract, copied from the build by `make refresh` |
+| `models/` | the Verilog-A integrator model and its parameters per corner, copied from the build by `make refresh` |
 | `akin_sizer/` | the Python package, with placement, wiring, the ring check and the hvntm.3 and capm.10 checks in `layout/` |
 | `tables/` | device tables and `eta.csv`, generated by the sweep and the fit |
 | `design/` | design intent read by the sizer |
@@ -85,5 +94,5 @@ CI runs `.ci/run`, which installs what it needs, calls `make test` and prints `s
 | `studies/` | study decks, run by hand outside CI |
 | `benchmarks/` | the sizer's benchmark against a brute-force ngspice grid, run by hand |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | block descriptions and the design review table |
+| `doc/` | block descriptions, the design review table, and the generated datasheet with its plots |
 | `tests/` | unit tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
