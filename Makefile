@@ -123,7 +123,7 @@ $(PIXEL_LEF): $(PIXEL_GDS) layout/lef.tcl
 # the behavioural model: the compiled module and its parameters per corner, from the extracted
 # pixel, the kit and the sizes
 MODELS := $(BUILD)/models
-MODEL_LIBRARY := $(MODELS)/ctia_integrator.lib
+MODEL_LIBRARY := $(MODELS)/ctia_integrator.lib.spice
 MODEL_OSDI := $(MODELS)/ctia_integrator.osdi
 MODEL_EXTRACTED := $(MODELS)/extracted/pixel.spice
 

@@ -11,7 +11,7 @@ from .parasitics import ParasiticsError, read_extracted
 from .sizes import NFET, SizesError, load
 from .tables import L_UM, VDS_V, VSB_V, VTH_V, TableError, read_table, table_path
 
-LIBRARY = Path("build/models/ctia_integrator.lib")
+LIBRARY = Path("build/models/ctia_integrator.lib.spice")
 EXTRACTED = Path("build/models/extracted/pixel.spice")
 MODULE = "ctia_integrator"
 MODEL = "ctia"

@@ -462,10 +462,10 @@ Findings of the review of the repair, pixel layout, views and tile work orders
        model's ramp against the sign-off's extracted ramps at tt, ss_hot and ff_cold: reset
        level within 20 mV (worst +8.6 mV at ss_hot, 110 fF mode), slope within 2 % (worst
        +0.09 %), model limit at or under the linear end (0.29 V to 0.38 V under). The library
-       ``build/models/ctia_integrator.lib`` is written by ``python -m akin_sizer.cli model`` from
-       the kit's MIM parameters at each corner's cap setting, the drawn sizes and plate coupling
-       of ``signoff extract``, the sizer's gain, reset level and ``out_max_v``, and MR's charge by
-       hand ("CTIA pixel", section "Behavioural model"). ``tests/test_model.py`` fails a missing
+       ``build/models/ctia_integrator.lib.spice`` is written by ``python -m akin_sizer.cli
+       model`` from the kit's MIM parameters at each corner's cap setting, the drawn sizes and
+       plate coupling of ``signoff extract``, the sizer's gain, reset level and ``out_max_v``, and
+       MR's charge by hand ("CTIA pixel", section "Behavioural model"). ``tests/test_model.py`` fails a missing
        and a garbled parameter, a doubled capacitance and a swapped mode (on synthetic ramps and
        on the model at tt), and checks the model's slope and reset level at tt against a hand
        calculation.

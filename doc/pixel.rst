@@ -135,10 +135,10 @@ hold that floorplan, and ``tests/test_floorplan_doc.py`` keeps them equal to the
 The core lies at the cell's lower left corner. Its outline and its labelled pins are read from its
 own GDS, so a core rebuilt at another size still gives a wired pixel. ``out`` leaves the core's
 right side on met2 and climbs 0.425 um past it, and the cell ends 0.25 um further on or at 30.8 um,
-whichever is wider. Above the core lie, from bottom to top, four met2 straps that join the
-switches, the row of switches and the follower, the seven row lines, and the capacitors. The column
-lines run on met4 from the bottom edge to the top edge, ``vss`` along the left edge and the other
-five to the right of the capacitors. Every y in the tables is measured from the core's top edge, and every x
+whichever is wider. Above the core lie, from bottom to top, four met2 straps that join the switches,
+the row of switches and the follower, the seven row lines, and the capacitors. The column lines run
+on met4 from the bottom edge to the top edge, ``vss`` along the left edge and the other five to the
+right of the capacitors. Every y in the tables is measured from the core's top edge, and every x
 from the cell's left edge. A device's x and y give the lower left corner of its diffusion or bottom
 plate after it is turned.
 
@@ -252,12 +252,12 @@ crossed a capacitor would merge with its top plate, so no line crosses one.
 Abstract
 --------
 
-``make layout`` also writes the abstract ``build/lef/pixel.lef``, which Magic derives from the
-built GDS with ``layout/lef.tcl`` (``lef write -hide``). Every port is a pin on the metal of its
-line. The rest of each layer is covered by obstructions that fill the layer's extent around the
-pins, because the pixel is placed by abutment and never routed over. The script refuses a layout that lacks a port or has
-one more. ``make refresh`` alone copies the abstract to the committed ``lef/pixel.lef``, and the
-sign-off holds the two equal (``rebuilt``) and checks the committed one against the layout
+``make layout`` also writes the abstract ``build/lef/pixel.lef``, which Magic derives from the built
+GDS with ``layout/lef.tcl`` (``lef write -hide``). Every port is a pin on the metal of its line. The
+rest of each layer is covered by obstructions that fill the layer's extent around the pins, because
+the pixel is placed by abutment and never routed over. The script refuses a layout that lacks a port
+or has one more. ``make refresh`` alone copies the abstract to the committed ``lef/pixel.lef``, and
+the sign-off holds the two equal (``rebuilt``) and checks the committed one against the layout
 (``lef``).
 
 .. list-table::
@@ -315,19 +315,19 @@ switches pull ``out`` down. The bench prints ``amp_current_na`` (the current of 
 loop there. ``servo_shift_db`` is the change of that reading with the servo corner moved from
 1 mHz to 1 uHz.
 
-``ramp`` runs one pixel in each mode in the same transient. Both are held in reset for 5 us and
-then released. The detector currents give 1.5 V in 100 us on the drawn capacitance at the typical
-corner (1.649 nA in 110 fF mode and 0.150 nA in 10 fF mode). The stop time lets the slower mode
-travel 2 V from its t0 at the cap-high corner with 25 % more capacitance than drawn, which gives
-227 us, so at the other corners the ramps run on into saturation. The allowance covers the extracted pixel, whose
-10 fF mode charges 11 % to 17 % more than the kit's formula over the corners (see "Capacitance
-after extraction"). The detector enters the stop time only through
-the amplifier's finite gain, as (CF + Cdet) / A with the sizer's lowest predicted gain, which adds
-0.11 us at 100 fF. The first passes of ``reset`` and ``readout`` are timed in the same way.
-``benches.ramp_timing`` computes the currents and the stop time from the capacitors of the pixel
-netlist, the kit's MIM parameters and the sizes. The deck writes ``time``, ``out``, ``in``,
-``rst`` and the detector current of each mode with ``wrdata`` into ``ramp_high.txt`` and
-``ramp_low.txt``, and ``python3 -m akin_sizer.measure ramp`` prints the figures from them.
+``ramp`` runs one pixel in each mode in the same transient. Both are held in reset for 5 us and then
+released. The detector currents give 1.5 V in 100 us on the drawn capacitance at the typical corner
+(1.649 nA in 110 fF mode and 0.150 nA in 10 fF mode). The stop time lets the slower mode travel 2 V
+from its t0 at the cap-high corner with 25 % more capacitance than drawn, which gives 227 us, so at
+the other corners the ramps run on into saturation. The allowance covers the extracted pixel, whose
+10 fF mode charges 11 % to 17 % more than the kit's formula over the corners (see "Capacitance after
+extraction"). The detector enters the stop time only through the amplifier's finite gain, as (CF +
+Cdet) / A with the sizer's lowest predicted gain, which adds 0.11 us at 100 fF. The first passes of
+``reset`` and ``readout`` are timed in the same way. ``benches.ramp_timing`` computes the currents
+and the stop time from the capacitors of the pixel netlist, the kit's MIM parameters and the sizes.
+The deck writes ``time``, ``out``, ``in``, ``rst`` and the detector current of each mode with
+``wrdata`` into ``ramp_high.txt`` and ``ramp_low.txt``, and ``python3 -m akin_sizer.measure ramp``
+prints the figures from them.
 
 The ramp window starts at t0 and ends where ``out`` has risen 1.5 V from its level at t0,
 interpolated between samples. t0 lies 5 us after the release in 110 fF mode and 20 us after it in
@@ -431,19 +431,19 @@ the 18 um pitch in met2 0.3 um wide, with the kit's cap-high extraction rules (2
    * - 180 to 190
      - A read
 
-The sample lasts 10 us, because the amplifier's 10 nA slews ``out`` back after CH's charge is
-shared with it. From a hold left at the dark level, B's ``out`` comes within 1 mV of its level 9 us
-after ``sh`` rises at ss_hot. The deck writes ``col``, both ``out`` and ``hold`` nodes, both
-``rselb``, ``sh`` and ``vdd`` with ``wrdata`` into ``readout.txt``. ``python3 -m akin_sizer.measure readout`` takes each reading
-0.1 us before its read ends and fails if ``col`` has moved more than 1 mV over the microsecond
-before, so a reading is never taken before ``col`` has settled. It prints ``col_high_v`` (B),
-``col_low_v`` (A), ``col_span_v`` (their difference), each pixel's ``hold`` at its reading
-(``hold_high_v``, ``hold_low_v``) and the ``out`` levels sampled (``out_high_v``, ``out_low_v``).
-It also prints ``hold_over_supply_mv``, the highest ``hold`` of either pixel less ``vdd`` while
-either row is read, before the readings, so that it is printed even when a drooping ``col`` is
-refused. The readout rows are held at the corners' own temperatures and 3.3 V, and again at -40 C
-and 3.0 V (``col_low_cold_v``, ``col_span_cold_v``), where a bright ``hold`` comes closest to the
-supply.
+The sample lasts 10 us, because the amplifier's 10 nA slews ``out`` back after CH's charge is shared
+with it. From a hold left at the dark level, B's ``out`` comes within 1 mV of its level 9 us after
+``sh`` rises at ss_hot. The deck writes ``col``, both ``out`` and ``hold`` nodes, both ``rselb``,
+``sh`` and ``vdd`` with ``wrdata`` into ``readout.txt``. ``python3 -m akin_sizer.measure readout``
+takes each reading 0.1 us before its read ends and fails if ``col`` has moved more than 1 mV over
+the microsecond before, so a reading is never taken before ``col`` has settled. It prints
+``col_high_v`` (B), ``col_low_v`` (A), ``col_span_v`` (their difference), each pixel's ``hold`` at
+its reading (``hold_high_v``, ``hold_low_v``) and the ``out`` levels sampled (``out_high_v``,
+``out_low_v``). It also prints ``hold_over_supply_mv``, the highest ``hold`` of either pixel less
+``vdd`` while either row is read, before the readings, so that it is printed even when a drooping
+``col`` is refused. The readout rows are held at the corners' own temperatures and 3.3 V, and again
+at -40 C and 3.0 V (``col_low_cold_v``, ``col_span_cold_v``), where a bright ``hold`` comes closest
+to the supply.
 
 ``noise`` holds the pixel in 10 fF mode with ``rst`` and ``gsel`` low, so MR and MG are off and
 MGN and MGP conduct, and with ``sh`` low, so CH is not on ``out``. A noiseless 1 Tohm bench
@@ -885,18 +885,19 @@ highest when cold (0.67 V at ss and -40 C) and lowest when hot (0.36 V at ss_hot
 (2/1) and a 1 V lift, B's ``hold`` rose 0.35 V to 0.37 V over a 3.0 V supply at -40 C, where MSP's
 diffusion on ``hold`` leaked 0.1 nA at 0.25 V over the supply (ss), ``col`` moved 2.44 mV in the
 last microsecond of B's read at each corner, and the measure script refused the reading. The
-follower is now 1/0.5. Its gate area is a quarter of the earlier one, so its gate follows ``col``
-by 0.07 to 0.10 where it followed by 0.25, and its short channel lowers its gate-source voltage at
-the dark reading by 0.10 V to 0.15 V, so that a 0.8 V lift keeps ``col_low_v``. The sample also lasts 10 us in
-place of 5 us, because with 5 us B's ``out`` was still 67 mV under its level at ss_hot when ``sh``
-opened.
+follower is now 1/0.5. Its gate area is a quarter of the earlier one, so its gate follows ``col`` by
+0.07 to 0.10 where it followed by 0.25, and its short channel lowers its gate-source voltage at the
+dark reading by 0.10 V to 0.15 V, so that a 0.8 V lift keeps ``col_low_v``. The sample also lasts 10
+us in place of 5 us, because with 5 us B's ``out`` was still 67 mV under its level at ss_hot when
+``sh`` opened.
 
 The table sets the earlier design (2/1 follower, 1 V lift, 5 us sample) beside the current one
-(``signoff sim signoff/pixel.toml readout --schematic`` at the same commit, on the schematic, as
-the earlier figures are; "Results after extraction" gives the extracted ones). The earlier figures come from the readout deck of commit
-b147dda, run at each point with the kit's models and settings, and its hold heights were read from
-those runs' waveforms, because its measure script did not print them. Earlier, at -40 C and 3.0 V,
-``col_low_v`` and ``col_span_v`` had no value because the drooping reading was refused.
+(``signoff sim signoff/pixel.toml readout --schematic`` at the same commit, on the schematic, as the
+earlier figures are; "Results after extraction" gives the extracted ones). The earlier figures come
+from the readout deck of commit b147dda, run at each point with the kit's models and settings, and
+its hold heights were read from those runs' waveforms, because its measure script did not print
+them. Earlier, at -40 C and 3.0 V, ``col_low_v`` and ``col_span_v`` had no value because the
+drooping reading was refused.
 
 .. list-table::
    :header-rows: 1
@@ -1025,11 +1026,12 @@ charge returns through the switch.
    * - ``vdd``, ``vss``
      - supply; the controls are judged against it and ``out`` is limited above ``vss``
 
-``make model`` writes the parameters into ``build/models/ctia_integrator.lib``, one ``.lib``
+``make model`` writes the parameters into ``build/models/ctia_integrator.lib.spice``, one ``.lib``
 section for each corner of the sign-off, each with a card ``ctia`` of the module
-``ctia_integrator``. ``make refresh`` copies it to ``models/ctia_integrator.lib``, and the
-sign-off holds the two equal. None of the parameters is read from the ramps that the model is
-compared with.
+``ctia_integrator``. ``make refresh`` copies it to ``models/ctia_integrator.lib.spice``, and the
+sign-off holds the two equal. The file ends in ``.lib.spice``, as the kit's libraries do, because
+the sign-off's ``rebuilt`` check reads a committed file ending in ``.lib`` as Liberty. None of the
+parameters is read from the ramps that the model is compared with.
 
 .. list-table::
    :header-rows: 1

@@ -56,7 +56,7 @@ Narrower targets remake one step and never start the sign-off:
 | `make benches` | `build/benches/*.sp` from `templates/*.sp.j2`, the sizes and the pixel's capacitors |
 | `make layout` | device cells in `build/devices/` (the amplifier's from the sizes, the pixel's from `build/netlist/pixel.spice`), `build/gds/ctia_amp.gds`, `build/gds/pixel.gds` around it from the floorplan `layout/pixel.toml`, and the pixel's abstract `build/lef/pixel.lef` from that GDS |
 | `make check` | the guard-ring continuity check on `ctia_amp` and on the pixel, the hvntm.3 and capm.10 checks on the built layouts, the prediction check of the built sizes against ngspice at every corner, and a table of the reset bench's cases at every corner beside the sizer's settling time |
-| `make model` | the compiled integrator model `build/models/ctia_integrator.osdi` and its parameters per corner `build/models/ctia_integrator.lib`, from the extracted pixel, the kit and the sizes |
+| `make model` | the compiled integrator model `build/models/ctia_integrator.osdi` and its parameters per corner `build/models/ctia_integrator.lib.spice`, from the extracted pixel, the kit and the sizes |
 | `make check-model` | the model on the ramp testbench at every corner against the last sign-off run's transistor-level ramps |
 | `make datasheet` | `build/doc/datasheet.rst` and its plots from the last sign-off run, compared with the committed `doc/datasheet.rst` |
 | `make refresh` | copies `build/tables/` over the committed `tables/`, the generated schematic and symbol over `xschem/`, the abstract over `lef/pixel.lef` and the model's parameters over `models/`, and writes `doc/datasheet.rst` from the last sign-off run; no other target writes them |
