@@ -3,8 +3,6 @@ import re
 import traceback
 from pathlib import Path
 
-import jinja2
-
 from .measure import LONG_RESET_S, MODES, WAIT_S
 from .netlist import NetlistError, read_subcircuit, subcircuit
 from .sizes import BIAS_PORTS, Sizes
@@ -48,6 +46,10 @@ SAMPLE_US = 10
 # into its nwell.
 LIFT_V = 0.8
 READOUT_STEP_US = 0.02
+
+# the power bench's tile
+TILE_ROWS = 4
+TILE_COLUMNS = 4
 
 # The stop time allows this much device and wiring capacitance beyond the drawn capacitors. The
 # extracted pixel's 10 fF mode charges 11 % to 17 % more than the kit's formula, mostly the
@@ -177,17 +179,35 @@ def readout_timing(charged: dict[str, float], ramp: dict[str, float]) -> dict[st
             "logic_v": 1.65}
 
 
+def tile_timing() -> dict[str, float]:
+    """Times (us) and the column loads of the power bench: every pixel in reset samples, vhb is
+    lifted and row 0 is read."""
+    sample_us = SAMPLE_DELAY_US
+    open_us = sample_us + SAMPLE_US
+    read_us = open_us + 3
+    end_us = read_us + READ_US
+    return {"edge_us": EDGE_US, "sample_us": sample_us, "open_us": open_us,
+            "free_us": open_us + 1, "lift_us": open_us + 1, "lift_v": LIFT_V,
+            "read_us": read_us, "end_us": end_us, "stop_us": end_us + 1,
+            "step_us": READOUT_STEP_US, "rows": TILE_ROWS, "columns": TILE_COLUMNS,
+            "sink_ua": SINK_UA, "sink_w_um": SINK_W_UM, "sink_l_um": SINK_L_UM,
+            "logic_v": 1.65}
+
+
 def timing(pixel: Path, kit: Path, sizes: Sizes) -> dict[str, dict[str, float]]:
     charged = charged_ff(pixel, kit, sizes)
     ramp = ramp_timing(pixel, kit, charged)
     return {"ramp": ramp, "reset": reset_timing(charged, ramp),
-            "readout": readout_timing(charged, ramp)}
+            "readout": readout_timing(charged, ramp), "tile": tile_timing()}
 
 
 def render(sizes: Sizes, templates: Path, output: Path, options: str,
            timing: dict[str, dict[str, float]]) -> list[Path]:
     """Every templates/NAME.sp.j2 as output/NAME.sp, filled from the sizes, with the detector of
     their intent, and each bench's timing (ramp, reset, readout)."""
+    # imported here, so that the power post script runs under a python3 without Jinja2
+    import jinja2
+
     templates, output = Path(templates), Path(output)
     if not templates.is_dir():
         raise BenchError(f"no template folder {templates}")

@@ -11,7 +11,7 @@ from akin_sizer.sizes import SizesError, read_sizes
 
 OTHER_FF = 250
 DETECTOR_LINE = re.compile(r"^Cdet\w* in\w* det (\S+)$", re.MULTILINE)
-DETECTORS = {"noise": 1, "openloop": 1, "ramp": 2, "readout": 2, "reset": 4}
+DETECTORS = {"noise": 1, "openloop": 1, "ramp": 2, "readout": 2, "reset": 4, "tile_power": 16}
 
 
 @pytest.fixture(scope="module")
