@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import (benches, datasheet, fit, measure, model, model_check, ngspice, physics,
+from . import (benches, datasheet, fit, measure, model, model_check, ngspice, physics, power,
                prediction, schematic, settling, sizer, sweep, tables)
 from .corners import LIMITS, CornerError, read_corners
 from .sizes import SIZES, SizesError, check_sizes, read_sizes
@@ -184,6 +184,37 @@ def run_check_model(arguments: argparse.Namespace) -> int:
     return 1 if misses else 0
 
 
+def watts(value: float) -> str:
+    for scale, prefix in ((1, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n")):
+        if abs(value) >= scale:
+            return f"{value / scale:.4g} {prefix}W"
+    return f"{value * 1e12:.4g} pW"
+
+
+def run_power(arguments: argparse.Namespace) -> int:
+    corners = read_corners(arguments.limits)
+    if arguments.corner:
+        corners = [power.corner_of(arguments.corner, arguments.limits)]
+    for corner in corners:
+        array = power.model(power.read_currents(arguments.sizes, corner), arguments.columns,
+                            arguments.rows, arguments.outputs)
+        terms = array.terms
+        print(f"power: {arguments.sizes} at {corner.name} ({corner.vdd:g} V), "
+              f"{array.columns} columns, {array.rows} rows, {array.outputs} outputs")
+        print(f"power: {'term':<14} {'each':>10} {'count':>9} {'power':>10}")
+        for name, each, count, term in (
+                ("M N P_pixel", array.pixel_w, array.columns * array.rows, terms["pixel"]),
+                ("M P_common", array.common_w, array.columns, terms["column"])):
+            print(f"power: {name:<14} {watts(each):>10} {count:>9} {watts(term):>10}")
+        for name in ("M P_cb", "n P_output"):
+            print(f"power: {name:<14} {'not built':>10}")
+        print(f"power: {'P_bias':<14} {watts(array.bias_w):>10} {1:>9} {watts(terms['bias']):>10}")
+        print(f"power: {'P_logic':<14} {'not built':>10}")
+        print(f"power: {'total':<14} {'':>10} {'':>9} {watts(array.total_w):>10}, pixel array "
+              f"{100 * terms['pixel'] / array.total_w:.1f} %")
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="akin-sizer")
     commands = top.add_subparsers(dest="command", required=True)
@@ -246,6 +277,16 @@ def parser() -> argparse.ArgumentParser:
                          "sized pixel on another detector")
     command.set_defaults(run=run_benches)
 
+    command = commands.add_parser("power", help="the power model's terms and total from the "
+                                  "sizes")
+    command.add_argument("sizes", type=Path, nargs="?", default=SIZES)
+    command.add_argument("--columns", type=int, default=1024, help="M")
+    command.add_argument("--rows", type=int, default=1024, help="N")
+    command.add_argument("--outputs", type=int, default=8, help="n, the output buffers")
+    command.add_argument("--corner", help="one corner of the limits file; every corner if left out")
+    command.add_argument("--limits", type=Path, default=LIMITS)
+    command.set_defaults(run=run_power)
+
     command = commands.add_parser("check-prediction", help="the sizer's gm, gm/ID, gain and "
                                   "current against ngspice at every corner")
     command.add_argument("sizes", type=Path, nargs="?", default=SIZES)
@@ -296,7 +337,7 @@ def main(argv: list[str] | None = None) -> int:
     except (CornerError, tables.TableError, ngspice.SpiceError, sizer.SizerError, SizesError,
             schematic.SchematicError, benches.BenchError, prediction.PredictionError,
             settling.SettlingError, datasheet.DatasheetError, model.ModelError,
-            measure.MeasureError, ValueError) as error:
+            measure.MeasureError, power.PowerError, ValueError) as error:
         print(f"akin-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
 
