@@ -14,6 +14,7 @@ WORKERS ?= $(shell nproc)
 CELL := ctia_amp
 NETLIST := $(BUILD)/netlist/$(CELL).spice
 PIXEL_NETLIST := $(BUILD)/netlist/pixel.spice
+TILE_NETLIST := $(BUILD)/netlist/pixel_tile.spice
 DEVICES := $(BUILD)/devices
 GDS := $(BUILD)/gds/$(CELL).gds
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -63,7 +64,7 @@ SCHEMATIC := $(SCHEMATICS)/$(CELL).sch
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
           --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory'
 
-schematic: $(NETLIST) $(PIXEL_NETLIST)
+schematic: $(NETLIST) $(PIXEL_NETLIST) $(TILE_NETLIST)
 
 $(SCHEMATIC): $(SIZES) $(addprefix akin_sizer/,schematic.py sizes.py cli.py) | $(STAMP)
 	$(RUN) -m akin_sizer.cli schematic $(SIZES) --output $(SCHEMATICS)
@@ -81,6 +82,13 @@ $(PIXEL_NETLIST): xschem/pixel.sch xschem/pixel.sym $(SCHEMATIC)
 	cd $(SCHEMATICS) && $(XSCHEM) -o $(abspath $(dir $@)) pixel.sch
 	grep -q '^.subckt ctia_amp ' $@
 
+# the 4 x 4 tile, drawn apart from its layout, places the pixel's symbol
+$(TILE_NETLIST): xschem/pixel_tile.sch $(PIXEL_NETLIST)
+	mkdir -p $(HOME)/.xschem $(dir $@)
+	cp xschem/pixel_tile.sch $(SCHEMATICS)/
+	cd $(SCHEMATICS) && $(XSCHEM) -o $(abspath $(dir $@)) pixel_tile.sch
+	grep -q '^.subckt pixel ' $@
+
 # testbenches from the templates, with the sizer's bias network
 BENCHES := $(BUILD)/benches
 
@@ -96,7 +104,9 @@ $(BENCHES)/.rendered: $(SIZES) $(PIXEL_NETLIST) $(wildcard templates/*.sp.j2) si
 PIXEL_GDS := $(BUILD)/gds/pixel.gds
 PIXEL_LEF := $(BUILD)/lef/pixel.lef
 
-layout: $(GDS) $(PIXEL_GDS) $(PIXEL_LEF)
+TILE_GDS := $(BUILD)/gds/pixel_tile.gds
+
+layout: $(GDS) $(PIXEL_GDS) $(PIXEL_LEF) $(TILE_GDS)
 
 $(DEVICES)/.drawn: $(SIZES) $(PIXEL_NETLIST) layout/devices.tcl
 	rm -rf $(DEVICES)
@@ -112,6 +122,10 @@ $(GDS): $(DEVICES)/.drawn $(wildcard akin_sizer/layout/*.py) akin_sizer/sizes.py
 $(PIXEL_GDS): $(GDS) $(PIXEL_NETLIST) layout/pixel.toml akin_sizer/netlist.py | $(STAMP)
 	$(RUN) -m akin_sizer.layout.pixel --netlist $(PIXEL_NETLIST) --core $(GDS) \
 	    --devices $(DEVICES) --output $@
+
+# the pixel arrayed by abutment
+$(TILE_GDS): $(PIXEL_GDS) layout/pixel.toml | $(STAMP)
+	$(RUN) -m akin_sizer.layout.tile --pixel $(PIXEL_GDS) --output $@
 
 # the abstract, written by Magic from the built pixel
 $(PIXEL_LEF): $(PIXEL_GDS) layout/lef.tcl

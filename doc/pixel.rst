@@ -292,6 +292,27 @@ the sign-off holds the two equal (``rebuilt``) and checks the committed one agai
      - signal
      - met4
 
+Tile
+----
+
+``pixel_tile`` is the pixel arrayed 4 x 4 by abutment, 123.20 um x 103.60 um, written by
+``python -m akin_sizer.layout.tile`` into ``build/gds/pixel_tile.gds`` during ``make layout``. The
+cells touch at their edges, and no wire joins them except the pixel's own lines, which meet their
+neighbours' on the same tracks. Before it places a cell the script makes sure that each row line
+reaches the pixel's left and right edges and each column line its bottom and top edges, and it
+names a line that falls short. Row 0 lies at the bottom and column 0 at the left. The top cell
+carries a label and pin for every port of the tile: ``in_R_C`` on each bump, each row's lines at
+the left edge of column 0, and each column's lines at the bottom edge of row 0. ``vdd``, ``vss``
+and the bias lines run per column, so each is labelled once on every column, and the sign-off takes
+those four pieces as joined by the level above (``joined`` in ``signoff/pixel.toml``).
+
+The schematic ``xschem/pixel_tile.sch`` is drawn apart from the layout, with one vector instance of
+the pixel symbol for each row. ``make schematic`` netlists it into
+``build/netlist/pixel_tile.spice``, whose ports are the bumps row by row, the shared lines, each
+row's lines in the pixel's port order, and the column lines. The sign-off passes the tile in
+``drc`` and ``lvs`` (240 devices and 53 ports) and extracts it with resistance and capacitance
+(1764 fF of wiring, 16 times the pixel's 110.3 fF).
+
 Testbenches
 -----------
 

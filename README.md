@@ -52,9 +52,9 @@ Narrower targets remake one step and never start the sign-off:
 | `make` | the device tables, the sizes and every view (schematic, netlist, testbenches and layout), then stops |
 | `make tables` | device tables and `eta.csv` in `build/tables/`, the weak-inversion check, and a comparison with the committed `tables/` |
 | `make sizes` | `build/sizes/pixel.json` from `design/pixel.toml` and the committed `tables/` |
-| `make schematic` | `build/xschem/ctia_amp.sch` and its symbol from the sizes, and through xschem `build/netlist/ctia_amp.spice` and `build/netlist/pixel.spice` (the drawn `xschem/pixel.sch` around the generated amplifier) |
+| `make schematic` | `build/xschem/ctia_amp.sch` and its symbol from the sizes, and through xschem `build/netlist/ctia_amp.spice`, `build/netlist/pixel.spice` (the drawn `xschem/pixel.sch` around the generated amplifier) and `build/netlist/pixel_tile.spice` (the drawn 4 x 4 tile) |
 | `make benches` | `build/benches/*.sp` from `templates/*.sp.j2`, the sizes and the pixel's capacitors |
-| `make layout` | device cells in `build/devices/` (the amplifier's from the sizes, the pixel's from `build/netlist/pixel.spice`), `build/gds/ctia_amp.gds`, `build/gds/pixel.gds` around it from the floorplan `layout/pixel.toml`, and the pixel's abstract `build/lef/pixel.lef` from that GDS |
+| `make layout` | device cells in `build/devices/` (the amplifier's from the sizes, the pixel's from `build/netlist/pixel.spice`), `build/gds/ctia_amp.gds`, `build/gds/pixel.gds` around it from the floorplan `layout/pixel.toml`, the pixel's abstract `build/lef/pixel.lef` from that GDS, and the 4 x 4 tile `build/gds/pixel_tile.gds` by abutment |
 | `make check` | the guard-ring continuity check on `ctia_amp` and on the pixel, the hvntm.3 and capm.10 checks on the built layouts, the prediction check of the built sizes against ngspice at every corner, and a table of the reset bench's cases at every corner beside the sizer's settling time |
 | `make model` | the compiled integrator model `build/models/ctia_integrator.osdi` and its parameters per corner `build/models/ctia_integrator.lib.spice`, from the extracted pixel, the kit and the sizes |
 | `make check-model` | the model on the ramp testbench at every corner against the last sign-off run's transistor-level ramps |
