@@ -50,6 +50,7 @@ READOUT_STEP_US = 0.02
 # the power bench's tile
 TILE_ROWS = 4
 TILE_COLUMNS = 4
+TILE_STEP_US = 0.1
 
 # The stop time allows this much device and wiring capacitance beyond the drawn capacitors. The
 # extracted pixel's 10 fF mode charges 11 % to 17 % more than the kit's formula, mostly the
@@ -189,7 +190,7 @@ def tile_timing() -> dict[str, float]:
     return {"edge_us": EDGE_US, "sample_us": sample_us, "open_us": open_us,
             "free_us": open_us + 1, "lift_us": open_us + 1, "lift_v": LIFT_V,
             "read_us": read_us, "end_us": end_us, "stop_us": end_us + 1,
-            "step_us": READOUT_STEP_US, "rows": TILE_ROWS, "columns": TILE_COLUMNS,
+            "step_us": TILE_STEP_US, "rows": TILE_ROWS, "columns": TILE_COLUMNS,
             "sink_ua": SINK_UA, "sink_w_um": SINK_W_UM, "sink_l_um": SINK_L_UM,
             "logic_v": 1.65}
 
