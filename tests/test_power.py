@@ -10,7 +10,7 @@ import pytest
 from akin_sizer import cli, ngspice, power
 from akin_sizer.benches import render, timing
 from akin_sizer.corners import Corner, read_corners
-from akin_sizer.netlist import logical_lines
+from akin_sizer.netlist import logical_lines, read_subcircuit
 from akin_sizer.settling import bench_text
 from akin_sizer.sizes import read_sizes
 
@@ -253,14 +253,12 @@ def deck(repo: Path, tmp_path_factory) -> Path:
     return base / "tile_power.sp"
 
 
-def test_deck_places_the_tile_on_its_ports_with_row_0_read(deck, cases):
+def test_deck_places_the_tile_on_its_ports_with_row_0_read(deck, repo):
     lines = logical_lines(deck.read_text())
     tile = next(line.split() for line in lines if line.startswith("Xtile "))
-    stand_in = next(line.split() for line in logical_lines((cases / "pixel_tile.spice")
-                                                           .read_text())
-                    if line.startswith(".subckt "))
+    cell = read_subcircuit(repo / "build/netlist/pixel_tile.spice", "pixel_tile")
     assert tile[-1] == "pixel_tile"
-    ports = dict(zip(stand_in[2:], tile[1:-1], strict=True))
+    ports = dict(zip(cell.ports, tile[1:-1], strict=True))
     assert all(ports[f"in_{row}_{column}"] == f"in_{row}_{column}"
                for row in range(4) for column in range(4))
     assert [ports[f"rselb_{row}"] for row in range(4)] == ["rselb_0", "on", "on", "on"]
@@ -282,13 +280,13 @@ def test_deck_keeps_each_branch_on_its_own_source(deck):
     assert " m=" not in deck.read_text()
 
 
-def test_bench_on_the_stand_in_tile_meets_the_model(repo, deck, cases, program, tmp_path):
-    # the 16 schematic pixels of the stand-in, through the project's runner at tt
+def test_bench_on_the_tile_schematic_meets_the_model(repo, deck, program, tmp_path):
+    # the drawn tile's netlist, through the project's runner at tt
     program("ngspice")
     corner = power.corner_of("tt", repo / "signoff/pixel.limits.toml")
     cells = tmp_path / "cells.spice"
     cells.write_text((repo / "build/netlist/pixel.spice").read_text() + "\n"
-                     + (cases / "pixel_tile.spice").read_text())
+                     + (repo / "build/netlist/pixel_tile.spice").read_text())
     folder = tmp_path / "run"
     ngspice.run(bench_text(deck, corner, cells), folder)
 
