@@ -1008,6 +1008,211 @@ about 50 mV until the opposite edge brings it back, so a row must not be read wh
 is asserted. The ``readout`` bench keeps ``rst`` low from the release until the end of both
 reads, and does not exercise this case.
 
+Power
+-----
+
+``akin_sizer/power.py`` computes the power of an array of M columns and N rows with n output
+buffers in the shared-load form of "Design of ultra-low-power readout circuit for 1024x1024 UV
+AlGaN focal plane arrays" (section 2, Eq. (8)), in which each column's follower load is one current
+source::
+
+    P = M N P_pixel + M (P_common + P_cb) + n P_output + P_bias + P_logic
+
+Every term is the supply times a current that the sizer writes into ``build/sizes/pixel.json`` at
+the corner, or a bench constant. The corner's supply comes from the limits file. The column buffer,
+the output buffer and the logic are not built, so their terms are zero and the model prints them
+as not built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Current
+     - Source of the current
+   * - P_pixel
+     - amplifier current of one pixel
+     - ``corners.CORNER.current_na``
+   * - P_common
+     - column load, 1 uA
+     - ``SINK_UA`` in ``akin_sizer/benches.py``, the ``readout`` bench's sink
+   * - P_bias
+     - reference through PA, PM's branch into the diode NB (``vbnc``), NM's branch into the
+       diode PB (``vbpc``), and the column loads' 1 uA reference
+     - ``bias.reference_na``, ``corners.CORNER.branch_na``, ``corners.CORNER.sink_na`` and
+       ``SINK_UA``
+   * - P_cb, P_output, P_logic
+     - none
+     - not built
+
+P_bias counts one bias network and one column-load reference whatever the size of the array.
+``python -m akin_sizer.cli power`` prints each term and the total, for 1024 columns, 1024 rows and
+8 outputs unless ``--columns``, ``--rows`` and ``--outputs`` say otherwise, at every corner of the
+limits file or at the one that ``--corner`` names.
+
+Tile testbench
+~~~~~~~~~~~~~~
+
+``templates/tile_power.sp.j2`` holds the model against ``pixel_tile`` (see "Tile") term by term.
+The pixel array, the bias and the column loads hang on separate sources, so each branch can be
+read on its own. Because the selected followers draw the column current from the pixel array's
+supply, the column term is read where that current flows, at the sinks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Simulated branch
+   * - M N P_pixel
+     - the pixel array's source ``Vdd`` less the four column loads' current
+   * - M P_common
+     - the four 0 V sources ``Vload_0`` to ``Vload_3``, one under each column sink, at the pixel
+       array's supply
+   * - P_bias
+     - the bias source ``Vbias``, which feeds the sizer's bias network with its ideal reference and
+       the column loads' reference
+   * - total
+     - the sum of the three branches
+
+Each column line has its own load, a ``readout`` bench sink (nfet_g5v0d10v5, 5/2) mirrored 1:1
+from one diode-connected device of the same size, which the bench's 1 uA reference feeds. Every
+pixel stays in reset in 110 fF mode with a dark 100 fF detector, so no ``rst`` edge moves
+``hold``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (us)
+     - Event
+   * - 0 to 5
+     - every pixel in reset, every ``rselb`` high, each column held at ground by a bench switch
+   * - 5 to 15
+     - ``sh`` high, every pixel samples ``out`` onto ``hold`` with ``vhb`` at 0 V
+   * - 16
+     - columns released, ``vhb`` raised to 0.8 V over 1 us
+   * - 18 to 28
+     - row 0 read (``rselb_0`` low), rows 1 to 3 not selected
+
+The deck steps at 0.1 us by gear, because the trapezoidal rule made the pixel array's supply
+current alternate by about 40 nA from one step to the next while the row was read (schematic, tt,
+0.02 us steps), a quarter of the pixel term. It writes both supplies' voltages and currents, the
+four load currents and ``rselb_0`` with ``wrdata`` into ``tile_power.txt``. ``python3 -m akin_sizer.power``, run by the sign-off after each run, averages
+each branch over the microsecond that ends 0.1 us before the read ends and fails if a branch
+differs by more than 1 % from its average over the microsecond before. It takes the corner from
+``SIGNOFF_CORNER``, computes the model for M = N = 4 and n = 0 from the sizes, and prints each
+branch (``pixel_branch_uw``), each term (``pixel_model_uw``) and the error of the branch as a
+magnitude in percent of the term (``pixel_error_pct``) for the pixel, column, bias and total. A
+missing branch, a corner that the sizes lack and a line that cannot be read each fail the run.
+The project's own rows ``power_pixel_error``, ``power_column_error``, ``power_bias_error`` and
+``power_total_error`` hold each error at or under 10 % on the extracted tile.
+
+A total alone could not judge the model. The pixels draw about 0.15 uA of the tile's 5.9 uA, so a
+doubled pixel term moves the total by about 3 %, and with four rows and four columns a swap of M
+and N changes nothing. ``tests/test_power.py`` therefore holds a tile of 3 columns and 5 rows
+against a hand sum and checks that both faults fail on their own term.
+
+Results
+~~~~~~~
+
+The figures below come from ``signoff sim signoff/pixel.toml tile_power --corner
+tt,ss_hot,ff_cold`` on the RC-extracted tile at commit 437a137, in uW, with the errors of the same
+command with ``--schematic`` beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Term
+     - Model
+     - Branch
+     - Error (%)
+     - Schematic error (%)
+   * - tt
+     - pixel
+     - 0.5056
+     - 0.5106
+     - 0.99
+     - 0.59
+   * - tt
+     - column
+     - 13.200
+     - 12.872
+     - 2.48
+     - 1.51
+   * - tt
+     - bias
+     - 5.925
+     - 5.940
+     - 0.24
+     - 0.24
+   * - tt
+     - total
+     - 19.631
+     - 19.323
+     - 1.57
+     - 0.93
+   * - ss_hot
+     - pixel
+     - 0.5115
+     - 0.5184
+     - 1.34
+     - 0.89
+   * - ss_hot
+     - column
+     - 13.200
+     - 12.679
+     - 3.95
+     - 2.21
+   * - ss_hot
+     - bias
+     - 5.913
+     - 5.926
+     - 0.21
+     - 0.21
+   * - ss_hot
+     - total
+     - 19.625
+     - 19.123
+     - 2.56
+     - 1.40
+   * - ff_cold
+     - pixel
+     - 0.4958
+     - 0.4984
+     - 0.52
+     - 0.21
+   * - ff_cold
+     - column
+     - 13.200
+     - 12.963
+     - 1.79
+     - 1.13
+   * - ff_cold
+     - bias
+     - 5.945
+     - 5.962
+     - 0.29
+     - 0.29
+   * - ff_cold
+     - total
+     - 19.640
+     - 19.424
+     - 1.10
+     - 0.67
+
+The column branch reads under its term at every corner, because each sink's drain sits at the
+column's dark level while the reference diode sits at its gate voltage. The same deck run on the
+schematic tile through the project's runner, with the column and the diode probed over the same
+microsecond, reads 0.37, 0.29 and 0.46 V on the columns against 0.85, 0.81 and 0.90 V on the diode
+at tt, ss_hot and ff_cold, and 0.985, 0.978 and 0.989 uA in each sink. After extraction the dark level is lower (see
+``col_low_v``), and the shortfall grows to 1.8 % to 3.9 %.
+
+For the reference design's array of 1024 x 1024 pixels with 8 outputs, ``python -m akin_sizer.cli
+power`` at the same commit gives 36.52 mW at tt (33.13 mW in the pixels, 3.38 mW in the column
+loads and 5.9 uW of bias), of which the pixel array is 90.7 %. Over the corners the total lies
+between 35.88 mW (ff_cold) and 36.91 mW (ss_hot). The reference design reports 67.3 mW for its
+whole chip at a 2 MHz readout rate, which includes the column buffers, output buffers and logic
+that this model leaves out, so the figure is context only.
+
 Behavioural model
 -----------------
 

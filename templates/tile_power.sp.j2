@@ -1,8 +1,9 @@
 power of a {{ tile.columns }}x{{ tile.rows }} pixel tile, row 0 read into the column loads, every pixel in reset
 
 .options {{ options }}
-* The trapezoidal rule makes the pixel array's supply current alternate by about 40 nA from one
-* step to the next while row 0 is read, a quarter of the pixel term, so this bench uses gear.
+* The trapezoidal rule made the pixel array's supply current alternate by about 40 nA from one
+* step to the next while row 0 was read (schematic, tt, 0.02 us steps), a quarter of the pixel
+* term, so this bench uses gear.
 .options method=gear
 
 * pixel array, bias and column loads each on a source of their own
