@@ -205,7 +205,7 @@ def timing(pixel: Path, kit: Path, sizes: Sizes) -> dict[str, dict[str, float]]:
 def render(sizes: Sizes, templates: Path, output: Path, options: str,
            timing: dict[str, dict[str, float]]) -> list[Path]:
     """Every templates/NAME.sp.j2 as output/NAME.sp, filled from the sizes, with the detector of
-    their intent, and each bench's timing (ramp, reset, readout)."""
+    their intent, and each bench's timing (ramp, reset, readout, tile)."""
     # imported here, so that the power post script runs under a python3 without Jinja2
     import jinja2
 

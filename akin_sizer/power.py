@@ -12,7 +12,6 @@ from .sizes import SIZES, SizesError, load
 
 LIMIT_PCT = 10
 TERMS = ("pixel", "column", "bias", "total")
-NOT_BUILT = ("column buffer", "output buffer", "logic")
 
 # the power bench's wrdata file and the branches that it writes
 BENCH_FILE = "tile_power.txt"
