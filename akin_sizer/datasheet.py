@@ -477,8 +477,9 @@ def devices_section(sizes_path: Path, pixel: Path) -> list[str]:
 
 
 def layout_section(run: Run, rows: list[Row]) -> list[str]:
+    # the report's figures come in no fixed order from one run to the next
     entries = []
-    for key, value in run.report["figures"].items():
+    for key, value in sorted(run.report["figures"].items()):
         cell, _, name = key.partition(".")
         if name == "area_um2" and isinstance(value, (int, float)):
             entries.append([cell, "area", number(value), "um2"])

@@ -127,6 +127,20 @@ def test_same_run_same_files(run: Path, tmp_path: Path):
     assert compare(first, second) == []
 
 
+def test_figures_in_another_order_give_the_same_datasheet(run: Path, tmp_path: Path):
+    first, second = tmp_path / "a" / "datasheet.rst", tmp_path / "b" / "datasheet.rst"
+    report = json.loads(run.read_text())
+    report["figures"]["ctia_amp.area_um2"] = 313.3
+    run.write_text(json.dumps(report))
+    assert make(run, first) == 0
+    report["figures"] = dict(reversed(list(report["figures"].items())))
+    run.write_text(json.dumps(report))
+    assert make(run, second) == 0
+    assert compare(first, second) == []
+    built = second.read_text()
+    assert built.index("ctia_amp  area") < built.index("pixel     area")
+
+
 def test_swapped_corners(run: Path, tmp_path: Path):
     assert make(run, tmp_path / "a.rst") == 0
     values = run.parent / "spec" / "values.csv"
