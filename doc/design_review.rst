@@ -136,7 +136,15 @@ Findings of the first review
      - breaks a requirement
      - The pixel array, the column loads and the bias hang on separate sources, each held against
        its own term.
-     - Not built yet. Comes with the power model and the tile.
+     - The ``tile_power`` bench of the sign-off runs the extracted ``pixel_tile`` (4 x 4 by
+       abutment) with four column loads and the sizer's bias network at tt, ss_hot and ff_cold
+       in every CI run. The pixel array's ``vdd``, the bias network with the column loads'
+       reference, and each column sink's return each have a source of their own, and the own
+       rows ``power_pixel_error``, ``power_column_error``, ``power_bias_error`` and
+       ``power_total_error`` hold each term of ``akin_sizer/power.py`` within 10 % of its branch
+       (worst 1.34 %, 3.95 %, 0.29 % and 2.56 %, ss_hot and ff_cold). ``tests/test_power.py``
+       fails a doubled pixel term on the pixel term's own comparison, while the total moves by
+       only a few percent, and a 3-column, 5-row tile read with rows and columns swapped.
    * - R11
      - ``make layout`` wrote the committed LEF, so the rebuilt check compared the file with
        itself.
@@ -246,8 +254,8 @@ when they were reported.
        ``ctia_amp`` and on the pixel, the hvntm.3 and capm.10 checks on every built layout, the
        prediction check and the settling table. After the sign-off it runs ``make check-model``
        (the Verilog-A model against the extracted ramps, see R28) and ``make datasheet`` (see
-       R31), and fails if either fails. The power check is not built yet, and its pending row
-       ``proof:power:tile_4x4`` carries the same rule.
+       R31), and fails if either fails. The power model is held against the extracted tile by
+       the sign-off's own ``tile_power`` rows in the same run (see R10).
    * - S3
      - The planted short-cascode fault is followed by the sizer's search, which lengthens M1 until
        the gain target is met again, so the gain row can never catch it.

@@ -7,8 +7,9 @@ designs through schematic, layout and sign-off. The first design is a CTIA pixel
 with the fitted slope factor, the sizer with its prediction check and the amplifier core `ctia_amp`,
 whose schematic, testbench and layout are generated from the sizes, are built now, and so is the
 pixel's schematic and layout with its open-loop, ramp, reset, readout and noise testbenches,
-which the sign-off runs on the extracted pixel, and the pixel's views: its abstract, a Verilog-A
-integrator model and a datasheet. Each is described in `doc/` ("Device tables and the slope
+which the sign-off runs on the extracted pixel, the pixel's views (its abstract, a Verilog-A
+integrator model and a datasheet), and a 4 x 4 tile of the pixel against which the sign-off holds
+the power model term by term. Each is described in `doc/` ("Device tables and the slope
 factor", "Sizer", "Amplifier core ctia_amp", "CTIA pixel", "CTIA pixel datasheet"). The column
 buffer and the bias DAC follow, and `signoff/pending` lists every part and specification row that
 is not built or not met yet.
@@ -72,7 +73,9 @@ The steps can also be run alone from the project's root, for example
 `... schematic build/sizes/pixel.json`, `... benches build/sizes/pixel.json` and
 `... check-prediction build/sizes/pixel.json` (the sizer's gm, gm/ID, gain and current against
 ngspice, described in "Sizer", section "Prediction check") and `... settling build/sizes/pixel.json`
-(the reset bench beside the sizer's settling time, section "Reset settling").
+(the reset bench beside the sizer's settling time, section "Reset settling") and `... power`
+(the power model's terms, by default for the reference design's 1024 x 1024 array with 8 outputs,
+described in "CTIA pixel", section "Power").
 Always call the package this way from the project's root: the editable install maps `akin_sizer`
 to the checkout it was made from, so the `akin-sizer` console script run in another copy of the
 project loads that checkout's code.
@@ -83,7 +86,7 @@ CI runs `.ci/run`, which installs what it needs, calls `make test` and prints `s
 
 | path | contents |
 |---|---|
-| `xschem/` | schematics and symbols; `ctia_amp` is generated and refreshed by `make refresh`, `pixel` is drawn |
+| `xschem/` | schematics and symbols; `ctia_amp` is generated and refreshed by `make refresh`, `pixel` and `pixel_tile` are drawn |
 | `layout/` | Magic Tcl that draws the devices and writes the abstract, and the pixel's floorplan |
 | `lef/` | the pixel's abstract, copied from the build by `make refresh` |
 | `models/` | the Verilog-A integrator model and its parameters per corner, copied from the build by `make refresh` |
