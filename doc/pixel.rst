@@ -1092,18 +1092,19 @@ pixel stays in reset in 110 fF mode with a dark 100 fF detector, so no ``rst`` e
    * - 18 to 28
      - row 0 read (``rselb_0`` low), rows 1 to 3 not selected
 
-The deck steps at 0.1 us by gear, because the trapezoidal rule made the pixel array's supply
-current alternate by about 40 nA from one step to the next while the row was read (schematic, tt,
-0.02 us steps), a quarter of the pixel term. It writes both supplies' voltages and currents, the
-four load currents and ``rselb_0`` with ``wrdata`` into ``tile_power.txt``. ``python3 -m akin_sizer.power``, run by the sign-off after each run, averages
-each branch over the microsecond that ends 0.1 us before the read ends and fails if a branch
-differs by more than 1 % from its average over the microsecond before. It takes the corner from
-``SIGNOFF_CORNER``, computes the model for M = N = 4 and n = 0 from the sizes, and prints each
-branch (``pixel_branch_uw``), each term (``pixel_model_uw``) and the error of the branch as a
-magnitude in percent of the term (``pixel_error_pct``) for the pixel, column, bias and total. A
-missing branch, a corner that the sizes lack and a line that cannot be read each fail the run.
-The project's own rows ``power_pixel_error``, ``power_column_error``, ``power_bias_error`` and
-``power_total_error`` hold each error at or under 10 % on the extracted tile.
+The deck steps at 0.1 us by gear, because the trapezoidal rule made the pixel array's supply current
+alternate by about 40 nA from one step to the next while the row was read (schematic, tt, 0.02 us
+steps), a quarter of the pixel term. It writes both supplies' voltages and currents, the four load
+currents and ``rselb_0`` with ``wrdata`` into ``tile_power.txt``. ``python3 -m akin_sizer.power``,
+run by the sign-off after each run, averages each branch over the microsecond that ends 0.1 us
+before the read ends and fails if a branch differs by more than 1 % from its average over the
+microsecond before. It takes the corner from ``SIGNOFF_CORNER``, computes the model for M = N = 4
+and n = 0 from the sizes, and prints each branch (``pixel_branch_uw``), each term
+(``pixel_model_uw``) and the error of the branch as a magnitude in percent of the term
+(``pixel_error_pct``) for the pixel, column, bias and total. A missing branch, a corner that the
+sizes lack and a line that cannot be read each fail the run. The project's own rows
+``power_pixel_error``, ``power_column_error``, ``power_bias_error`` and ``power_total_error`` hold
+each error at or under 10 % on the extracted tile.
 
 A total alone could not judge the model. The pixels draw about 0.15 uA of the tile's 5.9 uA, so a
 doubled pixel term moves the total by about 3 %, and with four rows and four columns a swap of M
@@ -1203,8 +1204,8 @@ The column branch reads under its term at every corner, because each sink's drai
 column's dark level while the reference diode sits at its gate voltage. The same deck run on the
 schematic tile through the project's runner, with the column and the diode probed over the same
 microsecond, reads 0.37, 0.29 and 0.46 V on the columns against 0.85, 0.81 and 0.90 V on the diode
-at tt, ss_hot and ff_cold, and 0.985, 0.978 and 0.989 uA in each sink. After extraction the dark level is lower (see
-``col_low_v``), and the shortfall grows to 1.8 % to 3.9 %.
+at tt, ss_hot and ff_cold, and 0.985, 0.978 and 0.989 uA in each sink. After extraction the dark
+level is lower (see ``col_low_v``), and the shortfall grows to 1.8 % to 3.9 %.
 
 For the reference design's array of 1024 x 1024 pixels with 8 outputs, ``python -m akin_sizer.cli
 power`` at the same commit gives 36.52 mW at tt (33.13 mW in the pixels, 3.38 mW in the column
