@@ -147,9 +147,10 @@ $(MODEL_OSDI): models/ctia_integrator.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# signoff extract reads the layout that signoff/pixel.toml names, under build/
+# the configuration takes the layout and netlist from the build folder that -D build names
 $(MODEL_EXTRACTED): $(PIXEL_GDS) $(PIXEL_NETLIST) signoff/pixel.toml
-	signoff extract signoff/pixel.toml pixel --to $(dir $@) --out $(MODELS)/extract
+	signoff extract signoff/pixel.toml pixel -D build=$(BUILD) --to $(dir $@) \
+	    --out $(MODELS)/extract
 	test -s $@
 
 $(MODEL_LIBRARY): $(MODEL_EXTRACTED) $(SIZES) $(PIXEL_NETLIST) signoff/pixel.limits.toml \

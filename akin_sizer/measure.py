@@ -525,6 +525,16 @@ def noise(folder: Path) -> Iterator[tuple[str, float]]:
 BENCHES = {"ramp": ramp, "reset": reset, "readout": readout, "noise": noise}
 
 
+def signoff_folder() -> Path:
+    """The run folder that the sign-off names for a post script."""
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    if not Path(folder).is_dir():
+        raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
+    return Path(folder)
+
+
 def main(argv: list[str] | None = None) -> int:
     arguments = sys.argv[1:] if argv is None else argv
     known = ", ".join(BENCHES)
@@ -536,13 +546,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"measure: unknown bench {bench!r} ({known})", file=sys.stderr)
         return 2
 
-    folder = os.environ.get("SIGNOFF_DIR", "")
     try:
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        if not Path(folder).is_dir():
-            raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
-        for name, value in BENCHES[bench](Path(folder)):
+        for name, value in BENCHES[bench](signoff_folder()):
             print(f"{name} = {value:.6g}", flush=True)
     except MeasureError as error:
         print(f"measure {bench}: {error}", file=sys.stderr)

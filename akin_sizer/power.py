@@ -7,7 +7,8 @@ from pathlib import Path
 from . import physics
 from .benches import SINK_UA, TILE_COLUMNS, TILE_ROWS
 from .corners import LIMITS, Corner, CornerError, read_corners
-from .measure import READ_MARGIN_S, MeasureError, clip_columns, edge, mean, read_columns
+from .measure import (READ_MARGIN_S, MeasureError, clip_columns, edge, mean, read_columns,
+                      signoff_folder)
 from .sizes import SIZES, SizesError, load
 
 LIMIT_PCT = 10
@@ -255,15 +256,14 @@ def main(argv: list[str] | None = None) -> int:
               f"(given: {' '.join(arguments)})", file=sys.stderr)
         return 2
     try:
-        folder = os.environ.get("SIGNOFF_DIR", "")
+        try:
+            folder = signoff_folder()
+        except MeasureError as error:
+            raise PowerError(str(error)) from None
         corner = os.environ.get("SIGNOFF_CORNER", "")
-        if not folder:
-            raise PowerError("SIGNOFF_DIR is not set")
-        if not Path(folder).is_dir():
-            raise PowerError(f"SIGNOFF_DIR {folder} is not a folder")
         if not corner:
             raise PowerError("SIGNOFF_CORNER is not set")
-        comparisons = tile_figures(Path(folder), corner, os.environ.get("SIGNOFF_VDD"))
+        comparisons = tile_figures(folder, corner, os.environ.get("SIGNOFF_VDD"))
         for comparison in comparisons:
             print(f"{comparison.term}_branch_uw = {comparison.branch_w * 1e6:.6g}")
             print(f"{comparison.term}_model_uw = {comparison.model_w * 1e6:.6g}")
