@@ -466,7 +466,13 @@ def devices_section(sizes_path: Path, pixel: Path) -> list[str]:
     lines = heading("Devices")
     lines += paragraph("The amplifier core and its bias network are sized by the sizer. Each "
                        "unit is its own instance, and the nodes are given as drain, gate, source "
-                       "and body. The bias network serves the whole array.")
+                       "and body. The bias network sets the bias as the benches run it, one "
+                       "network for each pixel. Every pixel's ``out`` couples into the bias "
+                       "lines, so an array whose pixels integrate and reset together needs its "
+                       "bias lines held by decoupling or a low-impedance drive, which is not "
+                       "built. The sized network alone, shared by a 1024 x 1024 array under "
+                       "uniform light, fails detector_move and reset_settle (see \"CTIA pixel\", "
+                       "section \"Bias lines in an array\").")
     lines += table(["Device", "Model", "W (um)", "L (um)", "Units", "Fingers", "Nodes"], sized)
     lines += paragraph("The pixel's own devices are drawn in its schematic.")
     lines += table(["Device", "Model", "W (um)", "L (um)", "Fingers", "Nodes"], transistors)

@@ -313,6 +313,17 @@ row's lines in the pixel's port order, and the column lines. The sign-off passes
 ``drc`` and ``lvs`` (240 devices and 53 ports) and extracts it with resistance and capacitance
 (1764 fF of wiring, 16 times the pixel's 110.3 fF).
 
+In the tile extracted by ``signoff run signoff/pixel.toml``
+(``build/signoff/pixel/netlists/pixel_tile.spice``, read with ``akin_sizer.parasitics``), each
+pixel's ``out`` couples 0.462 fF into the ``in`` of the pixel above and 0.051 fF into the ``in`` of
+the pixel to its right, and into no other pixel's ``in``. The coupling to the pixel above lies
+across the row boundary, where the shared bottom plate of CF1 and CF2 (``out``, met3) runs under the
+top edge and the ``in`` jog of the pixel above runs on met3 near its bottom edge. The pixel above
+integrates that charge on its feedback capacitance, so it reads its neighbour's swing, inverted,
+times the coupling over its feedback capacitance. In 10 fF mode that is 0.462 fF over 11.35 fF at
+tt, or 4.1 %, so a dark pixel above one that ramps 1.5 V reads about 61 mV low. In 110 fF mode it is
+0.39 %, about a tenth of that.
+
 Testbenches
 -----------
 
@@ -422,14 +433,16 @@ over its 20 us (``drift_b_mv``, ``drift_c_release_mv``). A trace that leaves the
 last 20 us of its window, a case C level more than 50 mV from case A's and a file that cannot be
 read each fail, with the case named.
 
-``readout`` places two pixels in 110 fF mode on one ``col``, so the pixel that is not read loads
-the column as on the chip. Pixel A stays dark. Pixel B ramps with the ``ramp`` bench's 110 fF
-current until its ``out`` is 1.5 V above its level when the ramp started, found by a first pass,
-and then holds. If B's ``out`` has not got there by the end of the first pass, the deck stops
-ngspice with an error in the same way. ``col`` carries 2.5 pF for the column line: 1024 rows at
-the 18 um pitch in met2 0.3 um wide, with the kit's cap-high extraction rules (23.5 aF/um2 and
-46.0 aF/um per edge, 1.83 pF), and the sources of the 1022 followers not on the bench (about
-0.7 fF each). The column sink is a bench mirror of two nfet_g5v0d10v5 (5/2) fed by an ideal
+``readout`` places two pixels in 110 fF mode on one ``col``, so the pixel that is not read loads the
+column as a dark pixel does on the chip. Pixel A stays dark. Pixel B ramps with the ``ramp`` bench's
+110 fF current until its ``out`` is 1.5 V above its level when the ramp started, found by a first
+pass, and then holds. If B's ``out`` has not got there by the end of the first pass, the deck stops
+ngspice with an error in the same way. ``col`` carries 2.5 pF for the column line: 1024 rows at the
+18 um pitch in met2 0.3 um wide, with the kit's cap-high extraction rules (23.5 aF/um2 and
+46.0 aF/um per edge, 1.83 pF), and the sources of the 1022 followers not on the bench (about 0.7 fF
+each). This is the load of a dark column. A bright pixel that is not selected holds its ``hold`` far
+above ``col``, so its MF conducts and adds its drain node (the drains of MRS and MF and their
+wiring) to the column. The column sink is a bench mirror of two nfet_g5v0d10v5 (5/2) fed by an ideal
 1 uA reference. The bench drives the pixels' shared controls as follows.
 
 .. list-table::
@@ -870,8 +883,8 @@ mismatch referred to ``in`` (3.91 mV) and the reference diode's (1.24 mV), toget
 30 samples of the sign-off read 6.87 mV. A sigma from 30 samples carries about 13 % of sampling
 error, so the same bench was run with 300 samples outside CI (``signoff sim signoff/pixel.toml
 openloop --schematic --samples 300``), which read 5.71 mV, 11 % above the prediction. In these
-samples the bench's bias network draws its own mismatch, while on the chip one bias network serves
-the whole array and its error is common to every pixel. The row is judged as measured.
+samples each pixel's bias network draws its own mismatch, as the benches run it, while the error of
+a network that pixels share is common to every one of them. The row is judged as measured.
 
 Ramp slope by hand
 ------------------
@@ -894,8 +907,11 @@ follower's gate follows ``col`` through CGS, so B's ``hold`` rises by another 0.
 rise of ``col`` (0.12 V to 0.19 V), and A's rises and falls back with ``col`` although A is not
 selected. The ``readout`` bench reads B first, so ``col`` must fall about 1.4 V through the 1 uA
 sink to read A. It stays within 1 mV of its reading from 0.5 us to 0.8 us into B's read and from
-3.8 us to 4.0 us into A's, at every corner and at -40 C and 3.0 V, so each 10 us read leaves more
-than half its time in hand.
+3.8 us to 4.0 us into A's, at every corner and at -40 C and 3.0 V, so on a dark column each 10 us
+read leaves more than half its time in hand. With the rest of the column saturated and not
+selected, whose followers' drain nodes the sink must also slew (see "Testbenches"), a dark pixel
+read for 10 us after a bright one fails at tt, at ss_hot and at 85 C and 3.6 V. ``col`` is still
+falling when the read ends, and ``col_span_v`` falls under its 1.05 V.
 
 A bright ``hold`` must stay near the supply while it is read. Above it, MSP's diffusion on
 ``hold`` is forward-biased to MSP's nwell, which sits on ``vdd``, and the reading droops. The
@@ -1008,6 +1024,32 @@ about 50 mV until the opposite edge brings it back, so a row must not be read wh
 is asserted. The ``readout`` bench keeps ``rst`` low from the release until the end of both
 reads, and does not exercise this case.
 
+``hold`` also carries 1.31 fF of wiring to ``out`` (see "Capacitance after extraction"), so after
+``sh`` has opened it follows a share of any change of ``out``, by hand 1.31 fF over the 27 fF on
+``hold``, or about 5 %. A row must therefore be read before the next integration moves ``out``, or
+its reading carries that share of the new frame. The ``readout`` bench turns B's detector off
+before the sample, so ``out`` stands still while both rows are read.
+
+Bias lines in an array
+----------------------
+
+The sizer's bias network sets ``vbp``, ``vbpc`` and ``vbnc`` as the benches run it, one network for
+each pixel. Every pixel's ``out`` couples into the three bias lines through the amplifier's devices
+and wiring. When the pixels of an array integrate and reset together, as in the reference design's
+snapshot mode, every ``out`` moves the lines at once, and the network's branches restore them only
+slowly. During the integration ``vbp`` rises, so M4's current falls and ``in`` follows.
+At a snapshot reset every ``out`` falls at once and pulls ``vbnc`` down, and the reset level stays
+off until the lines recover.
+
+The sized network alone, shared by a 1024 x 1024 array under uniform light, fails two binding rows
+on the extracted pixel at tt, ss_hot and ff_cold, with the light on through the reset and the
+controls driven through 2 kOhm. ``detector_move`` fails in 110 fF mode over the ramp bench's 1.5 V
+in 100 us. ``reset_settle`` fails in 10 fF mode after an exposure that saturates ``out``, and at
+ff_cold also after the ramp bench's 1.5 V in 100 us. With one network for each column of 1024
+pixels, ``reset_settle`` still fails after a saturating exposure at ff_cold. An array whose pixels
+integrate and reset together therefore needs its bias lines held by decoupling or a low-impedance
+drive, which is not built.
+
 Power
 -----
 
@@ -1044,7 +1086,9 @@ as not built.
      - none
      - not built
 
-P_bias counts one bias network and one column-load reference whatever the size of the array.
+P_bias counts one bias network and one column-load reference whatever the size of the array. It
+leaves out the decoupling or low-impedance drive that the bias lines of an array need (see "Bias
+lines in an array"), which is not built.
 ``python -m akin_sizer.cli power`` prints each term and the total, for 1024 columns, 1024 rows and
 8 outputs unless ``--columns``, ``--rows`` and ``--outputs`` say otherwise, at every corner of the
 limits file or at the one that ``--corner`` names.
@@ -1236,6 +1280,13 @@ with a knee of about 10 mV, between ``vss`` and the output limit.
 The controls switch at half the supply. The reset switch is the exception: it opens as ``rst``
 falls through 0.6 of the supply, and the charge is drawn out around 0.4 of it, so that none of the
 charge returns through the switch.
+
+A simulation must start with ``rst`` asserted and drive ``rst`` from a low-impedance source. While
+the reset switch is open, ``in`` has no DC path, because the feedback capacitance and the released
+charge are both ``ddt`` terms, so the operating point rests on the switch's conductance alone. With
+``rst`` behind 2 kOhm at ff_cold ngspice finds no operating point, and with ``rst`` low at the
+start it finds none at ss_hot and ff_cold and an unphysical one at tt. ``make check-model`` drives
+``rst`` from an ideal source and starts in reset.
 
 .. list-table::
    :header-rows: 1

@@ -112,7 +112,9 @@ describe it, and on the 5 nm grid. A wider device is split into fingers (``finge
 ``vbp``. PM, a number of M4 units, feeds the diode NB that sets ``vbnc``. NM, a copy of NB, feeds
 the diode PB that sets ``vbpc``. The branch count and the sizes of NB and PB are searched over
 1 to 32 units, widths of 1 um to 2.5 um and every table length, for the most headroom at the worst
-corner. The network serves the whole array, so its current does not count against the pixel.
+corner. The network sets the bias as the benches run it, one network for each pixel, on a source of
+its own, so its current does not count against the pixel. Alone it cannot bias an array whose
+pixels integrate and reset together (see "CTIA pixel", section "Bias lines in an array").
 
 **Headroom.** With ``out`` at the reset level and at the reset level plus ``swing_v``, every
 stacked device keeps at least 4 VT of drain-source voltage at every corner.
@@ -216,10 +218,10 @@ least unit that settles the reset, which needs 9.29 nA at ff_cold.
      - 9.15
 
 The predicted detector-bias sigma is 5.00 mV (M1 3.11 mV, M4 3.91 mV). The reference diode's term
-is 1.24 mV. It appears only where each Monte Carlo sample draws its own bias network, which the
-chip does not. M1 goes to the shortest table length because the weak-inversion law still holds
-there at this density. The gain target does not bind, since every M1 length of the benchmark's
-grid reads over 80 dB with 8 um cascodes.
+is 1.24 mV. It appears only where each Monte Carlo sample draws its own bias network, as the
+benches do, and is common to every pixel that shares a network. M1 goes to the shortest table
+length because the weak-inversion law still holds there at this density. The gain target does not
+bind, since every M1 length of the benchmark's grid reads over 80 dB with 8 um cascodes.
 
 Prediction check
 ----------------
