@@ -909,9 +909,9 @@ selected. The ``readout`` bench reads B first, so ``col`` must fall about 1.4 V 
 sink to read A. It stays within 1 mV of its reading from 0.5 us to 0.8 us into B's read and from
 3.8 us to 4.0 us into A's, at every corner and at -40 C and 3.0 V, so on a dark column each 10 us
 read leaves more than half its time in hand. With the rest of the column saturated and not
-selected, whose followers' drain nodes the sink must also slew (see "Testbenches"), a dark pixel
-read for 10 us after a bright one fails at tt, at ss_hot and at 85 C and 3.6 V. ``col`` is still
-falling when the read ends, and ``col_span_v`` falls under its 1.05 V.
+selected, the sink must also slew those followers' drain nodes (see "Testbenches"), and a dark
+pixel read for 10 us after a bright one fails at tt, at ss_hot and at 85 C and 3.6 V. ``col`` is
+still falling when the read ends, and ``col_span_v`` falls under its 1.05 V.
 
 A bright ``hold`` must stay near the supply while it is read. Above it, MSP's diffusion on
 ``hold`` is forward-biased to MSP's nwell, which sits on ``vdd``, and the reading droops. The
@@ -1036,10 +1036,10 @@ Bias lines in an array
 The sizer's bias network sets ``vbp``, ``vbpc`` and ``vbnc`` as the benches run it, one network for
 each pixel. Every pixel's ``out`` couples into the three bias lines through the amplifier's devices
 and wiring. When the pixels of an array integrate and reset together, as in the reference design's
-snapshot mode, every ``out`` moves the lines at once, and the network's branches restore them only
-slowly. During the integration ``vbp`` rises, so M4's current falls and ``in`` follows.
-At a snapshot reset every ``out`` falls at once and pulls ``vbnc`` down, and the reset level stays
-off until the lines recover.
+snapshot mode, every ``out`` moves the lines in the same direction, and the network's branches
+restore them only slowly. During the integration ``vbp`` rises, so M4's current falls and ``in``
+follows. At a snapshot reset every ``out`` falls at once and pulls ``vbnc`` down, and the reset
+level stays off until the lines recover.
 
 The sized network alone, shared by a 1024 x 1024 array under uniform light, fails two binding rows
 on the extracted pixel at tt, ss_hot and ff_cold, with the light on through the reset and the
